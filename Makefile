@@ -1,0 +1,79 @@
+# sound-rows build
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3.11
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+STAGE := $(VENV_PYTHON) -m soundrows.stage
+JOBS ?= $(shell nproc)
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# Central cells come first in every stage
+CENTRAL_CELLS := sr16_tap_1 sr16_fill_1 sr16_fill_2 sr16_fill_4 sr16_tie_1 sr16_inv_2
+CELLS := $(CENTRAL_CELLS)
+
+view_files = $(foreach c,$(1),build/sch/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
+
+.PHONY: all venv views views-central update-views test stage-central stage-signoff signoff clean
+
+all: venv views
+
+# Python environment
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Views of every cell
+views: $(call view_files,$(CELLS))
+views-central: $(call view_files,$(CENTRAL_CELLS))
+
+build/gds/%.gds build/lef/%.lef build/mag/%.mag: cells/$$*/$$*.tcl layout/template.tcl layout/build.tcl
+	@mkdir -p build/log
+	@echo "layout $*"
+	@SR16_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/log/$*.magic.log 2>&1 \
+		|| { tail -n 20 build/log/$*.magic.log; exit 1; }
+
+# Fail the run when xschem leaves no netlist or one with a missing symbol,
+# because xschem itself exits 0 on both
+XSCHEM_SETTINGS := set lvs_netlist 1; set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}
+XSCHEM_CHECK := set n $$netlist_dir/[xschem get netlist_name]; \
+	if {![file exists $$n] || [string match {*IS MISSING*} [read [open $$n]]]} {file delete $$n; exit 1}
+
+build/sch/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	@mkdir -p build/sch build/log "$$HOME/.xschem"
+	@echo "schematic $*"
+	@rm -f $@
+	@xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_SETTINGS)' --command '$(XSCHEM_CHECK)' \
+		-o build/sch -N $*.spice $< > build/log/$*.xschem.log 2>&1 \
+		|| { tail -n 20 build/log/$*.xschem.log; exit 1; }
+	test -s $@
+
+# Copy rebuilt abstracts over the committed ones, after a layout change
+update-views: views
+	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+
+# Test stages, each stopping make test at its first failure
+test: venv
+	$(STAGE) central -- $(MAKE) --no-print-directory stage-central
+	$(STAGE) signoff -- $(MAKE) --no-print-directory stage-signoff
+
+stage-central:
+	$(MAKE) --no-print-directory -j $(JOBS) views-central
+	$(VENV_PYTHON) -m pytest tests
+
+stage-signoff signoff:
+	signoff run signoff/sr16.toml
+
+clean:
+	rm -rf build

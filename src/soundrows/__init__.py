@@ -1,0 +1,1 @@
+"""sound-rows: the sr16 cell library and its QA kit"""
