@@ -22,7 +22,7 @@ CELLS := $(CENTRAL_CELLS)
 
 view_files = $(foreach c,$(1),build/sch/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all venv views views-central update-views test stage-central stage-signoff signoff clean
+.PHONY: all venv views views-central update-views test stage-central stage-signoff signoff model-load clean
 
 all: venv views
 
@@ -74,6 +74,16 @@ stage-central:
 
 stage-signoff signoff:
 	signoff run signoff/sr16.toml
+
+# Time one load of the kit's models, the floor of every ngspice process
+model-load:
+	@mkdir -p build/probe
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' benches/model_load.sp > build/probe/model_load.sp
+	cd build/probe && for run in 1 2 3; do \
+		/usr/bin/time -f "model load: wall %e s, CPU %U s user + %S s system" ngspice -b model_load.sp > model_load.out 2>&1 \
+			|| { cat model_load.out; exit 1; }; \
+		tail -n 1 model_load.out; \
+	done
 
 clean:
 	rm -rf build

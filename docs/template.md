@@ -100,7 +100,7 @@ A tap needs the implant of its well type, which is the reverse of the transistor
 
 ## Drawing a cell
 
-You draw a cell with a Tcl script, cells/NAME/NAME.tcl, that Magic runs in batch mode. The script sources layout/template.tcl, which holds the row numbers as variables in the sr16 namespace together with the procedures below. Coordinates are given in um and layers by their Magic names (for example locali for li1).
+You draw a cell with a Tcl script, cells/NAME/NAME.tcl, that holds only the drawing. `make` runs Magic in batch mode on layout/build.tcl for each cell, which sources layout/template.tcl, then the cell script, and then writes the views. layout/template.tcl holds the row numbers as variables in the sr16 namespace together with the procedures below. Coordinates are given in um and layers by their Magic names (for example locali for li1).
 
 | procedure | what it does |
 |---|---|
@@ -111,15 +111,12 @@ You draw a cell with a Tcl script, cells/NAME/NAME.tcl, that Magic runs in batch
 | sr16::rect LAYER X1 Y1 X2 Y2 | Paints LAYER over a rectangle. |
 | sr16::pin NAME LAYER X1 Y1 X2 Y2 USE CLASS | Labels port NAME on LAYER over a rectangle and gives it its place in the port list. USE defaults to signal and CLASS to inout. |
 | sr16::supply_ports | Labels VGND and VPWR on the rails, VPB on the nwell and VNB on the pwell, for those in the port list. |
-| sr16::finish ROOT | Checks that each port has a label, runs Magic DRC and stops on any error, then writes the .mag, GDS and LEF views under build/ in ROOT. |
+| sr16::finish ROOT | Called by layout/build.tcl. Checks that each port has a label, runs Magic DRC and stops on any error, then writes the .mag, GDS and LEF views under build/ in ROOT. |
 
-The implant procedures set Magic mask hints rather than paint, because Magic only grows implants a little around each diffusion. A logic cell script has this shape, with its devices and wiring drawn by sr16::rect in the middle:
+The implant procedures set Magic mask hints rather than paint, because Magic only grows implants a little around each diffusion. Magic writes the hints only into the GDS of the same session and saves them empty in the .mag, so the GDS in build/gds is the layout, and a reloaded .mag is not. A logic cell script has this shape, with its devices and wiring drawn by sr16::rect in the middle:
 
 ```tcl
 # sr16_inv_2 layout
-
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root layout template.tcl]
 
 sr16::begin sr16_inv_2 3 {A VGND VNB VPB VPWR Y}
 sr16::pwell
@@ -131,9 +128,6 @@ sr16::rect locali 0.72 0.36 1.235 5.10
 sr16::supply_ports
 sr16::pin A locali 0.145 2.04 0.55 2.72 signal input
 sr16::pin Y locali 0.72 0.36 1.235 5.10 signal output
-
-sr16::finish $root
-quit -noprompt
 ```
 
-A tap cell script is the same except that it calls sr16::tap_bands in place of sr16::implants.
+A tap cell script is the same except that it calls sr16::tap_bands in place of sr16::implants. After a layout change, run `make update-views` and commit the new abstract in lef/.
