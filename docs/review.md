@@ -23,26 +23,26 @@ This page tracks each finding of the architecture's design review (DR-1 to DR-14
 
 ## Measured run times
 
-Every figure below was taken on commit c40aa57, in a clean clone with `build/` removed and the Python environment already installed, on this 8-core machine. The 2-core figures were taken on the same machine under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its child processes.
+Every figure below was taken on commit 5aff810, in a clean clone with `build/` removed and the Python environment already installed, on this 8-core machine. The 2-core figures were taken on the same machine under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its child processes. The install figure is from `bash .ci/run` in a fresh clone of the same commit.
 
 | command | stage | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores |
 |---|---|---|---|---|---|
-| `make test` | central (views of six cells, pytest) | 1.9 s | 6.5 s | 3.8 s | 6.2 s |
-| `make test` | signoff (`signoff run signoff/sr16.toml`) | 7.2 s | 19.9 s | 8.2 s | 14.3 s |
-| `make test` | whole | 9.2 s | 26.5 s | 12.1 s | 20.6 s |
-| `signoff run signoff/sr16.toml` | alone | 7.7 s | 19.2 s | 8.4 s | 14.4 s |
-| `bash .ci/run` | install (empty home, fresh venv) | 28.7 s | 28.3 s | not measured | not measured |
+| `make test` | central (views of six cells, pytest) | 4.0 s | 8.7 s | 5.4 s | 7.9 s |
+| `make test` | signoff (`signoff run signoff/sr16.toml`) | 7.8 s | 19.7 s | 8.3 s | 14.8 s |
+| `make test` | whole | 12.0 s | 28.5 s | 13.8 s | 22.7 s |
+| `signoff run signoff/sr16.toml` | alone | 6.6 s | 18.1 s | 9.9 s | 18.3 s |
+| `bash .ci/run` | install (empty home, fresh venv) | 26.4 s | 25.6 s | not measured | not measured |
 
 The sign-off run on these six cells holds the drawn group, logic and rebuilt. Liberty, arcs, routed and the specification rows have nothing to simulate yet, so the figure says nothing about the final run.
 
 ## Budget
 
-CI must end within 60 minutes on 2 cores, which is 120 CPU-minutes at best. The specification's swing rows need 400 mismatch samples in signoff's run, each in its own ngspice process with its own model load. One load of the kit's combined models with one thread was timed with `make model-load` (three runs of `benches/model_load.sp`, one nfet at ss) on commit c40aa57 plus that target. It took 4.1 to 5.7 CPU-seconds on 8 cores and 3.8 to 5.2 under `taskset -c 0,1`. The reserve below takes 7 CPU-seconds a sample, which leaves about 2 s for the transient through every vector, and adds estimates for the other checks. Only the drawn checks have been measured so far.
+CI must end within 60 minutes on 2 cores, which is 120 CPU-minutes at best. The specification's swing rows need 400 mismatch samples in signoff's run, each in its own ngspice process with its own model load. One load of the kit's combined models with one thread was timed with `make model-load` (three runs of `benches/model_load.sp`, one nfet at ss), whose target is in commit 0704cdd. It took 4.1 to 5.7 CPU-seconds on 8 cores and 3.8 to 5.2 under `taskset -c 0,1`. The reserve below takes 7 CPU-seconds a sample, which leaves about 2 s for the transient through every vector, and adds estimates for the other checks. Only the drawn checks have been measured so far.
 
 | stage | CPU-minutes | wall on 2 cores | basis |
 |---|---|---|---|
-| install | 1 | 3 | measured 0.5 minutes with an empty home |
-| views of every cell | 2 | 2 | measured 0.1 CPU-minutes for six cells |
+| install | 1 | 3 | measured 0.4 minutes with an empty home |
+| views of every cell | 2 | 2 | measured under 0.15 CPU-minutes for six cells with their tests |
 | characterisation, 3 corners | 24 | 12 | what is left, 16 CPU-minutes less than the architecture's share |
 | block flow | 10 | 5 | architecture's share, not measured |
 | QA kit and pytest | 8 | 4 | architecture's share, not measured |
