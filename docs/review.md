@@ -33,6 +33,8 @@ Every figure below was taken on commit 5aff810, in a clean clone with `build/` r
 | `signoff run signoff/sr16.toml` | alone | 6.6 s | 18.1 s | 9.9 s | 18.3 s |
 | `bash .ci/run` | install (empty home, fresh venv) | 26.4 s | 25.6 s | not measured | not measured |
 
+The stage figures come from `soundrows.stage`. As a second measurement, bash's `time` over the whole `make test` gave 12.0 s wall and 28.5 s CPU on 8 cores, against 11.8 s and 28.4 s for the two stages added up, and 13.8 s and 22.7 s on 2 cores, against 13.7 s and 22.7 s.
+
 The sign-off run on these six cells holds the drawn group, logic and rebuilt. Liberty, arcs, routed and the specification rows have nothing to simulate yet, so the figure says nothing about the final run.
 
 ## Budget
