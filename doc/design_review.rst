@@ -1,0 +1,185 @@
+Design review
+=============
+
+The design review of the sr16 architecture found seventeen cases, DR-1 to DR-17, and each
+was fixed in the architecture itself. The table below follows every finding into the
+project. It gives the case that fails without the fix, its severity, what the project does
+about it, and the test or run that shows the fix holding. Where nothing shows it yet, the
+last column names the row of ``signoff/pending`` that keeps it open.
+
+A finding is of high severity when, left alone, it lets a broken cell or a wrong figure
+pass. It is of medium severity when it makes a check or CI fail on a sound library, or
+breaks the time budget, without letting a fault through. It is of low severity when it
+only costs time.
+
+Keys in the last column are rows of ``signoff/pending``, and file names are paths in this
+repository. ``tests/test_design_review.py`` holds the table to that, and fails when a
+finding is missing, a cell is empty, or a named row or test does not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - In a ten-transistor full adder the carry multiplexer is selected by the unrestored
+       GDI node H, which settles near its restorer's switching point, so COUT reads 1
+       instead of 0 at ss -40 C for A = 0, B = 0, CIN = 1.
+     - high
+     - H and its complement are restored before they select anything (rule 2 of the
+       architecture's Circuits section). sr16_fagdi_1 is not drawn yet, and its level
+       budget goes into ``doc/circuits.md``.
+     - ``brief:cell:sr16_fagdi_1``, ``brief:circuits``, ``sr16:spec:fagdi_1_*``
+   * - DR-2
+     - The CI shares add up to 55 of 60 minutes on 8 cores, and characterisation and the
+       block alone take about 60 minutes on 2 cores, so CI fails when the machine
+       shrinks.
+     - medium
+     - Budgets are kept in CPU-minutes with 2 cores as the design case. Every
+       ``make test`` stage prints its wall and CPU time, and the figures are measured on
+       8 cores and under ``taskset -c 0,1`` in ``doc/budget.md``. The whole library is not
+       budgeted from measurements yet.
+     - ``tests/test_stage.py::test_passing_stage_reports_wall_and_cpu``, the runs named in
+       ``doc/budget.md``, ``brief:budget:2-cores``
+   * - DR-3
+     - ``make test`` characterises every cell before it routes the block, so a broken
+       central cell shows only after all the work on later cells.
+     - low
+     - ``make test`` runs in stages, each a separate recipe line that stops the run with
+       the stage's exit code, central cells first. Stages 2 (block) and 3 (other cells
+       and the QA kit) do not exist yet.
+     - ``tests/test_stage.py::test_failing_command_keeps_its_exit_code``,
+       ``brief:stage:block``, ``brief:stage:other-cells``
+   * - DR-4
+     - If FA2 of sr16_cmpr42_1 takes X4 and CIN on inputs that are symmetric in the
+       circuit, a layout with the two swapped has the same graph and arcs, so LVS matches
+       and the planted swap fault survives.
+     - high
+     - X4 drives gates and CIN drives diffusion only in FA2, and ``doc/circuits.md``
+       records the mapping. The cell and its fault are not built yet.
+     - ``brief:cell:sr16_cmpr42_1``, ``brief:fault:cmpr42_swap_x4_cin``
+   * - DR-5
+     - In a plain GDI AND the pfet-passed low is 0.74 V at ss 100 C against a restorer
+       switching point of 0.81 V, and at ss -40 C it lies above the nfet-passed high, so
+       no restorer separates the levels.
+     - high
+     - Every node that reaches a restorer is degraded on one side only, restorers are
+       skewed and kept, each node has a level budget at tt, ss 100 C and ss -40 C, and the
+       sizing study runs at both ss temperatures. No GDI cell is drawn yet.
+     - ``brief:cell:sr16_and2_1``, ``brief:circuits``, ``brief:study:sizing``,
+       ``sr16:spec:and2_1_*``
+   * - DR-6
+     - The kit's ``sky130A_mr.drc`` leaves its FEOL, BEOL and OFFGRID groups off by
+       default, so a pair with a 0.05 um met1 gap across the junction gives a report with
+       no categories, which reads as clean.
+     - high
+     - Every QA abutment run sets ``feol``, ``beol`` and ``offgrid`` to 1, and a report
+       with no rule categories is exit 2. The QA abutment check, its junction spacing case
+       and the fault are not built yet.
+     - ``brief:qa:abutment``, ``brief:fault:junction_spacing``
+   * - DR-7
+     - A tap needs nsdm over its n-tap and psdm over its p-tap, the reverse of a logic
+       cell's bands, so a template with one implant edge reports every tap and every
+       junction with a tap.
+     - medium
+     - The template states the tap cell's own bands (``doc/template.md``,
+       ``templates/sr16.toml``), and sr16_tap_1 is drawn with them. The test holds the
+       bands equal in ``templates/sr16.toml`` and ``layout/template.tcl`` and checks that
+       each tap lies in the implant of its own well. It does not read
+       ``doc/template.md``. The QA wells check that judges drawn bands is not built.
+     - ``tests/test_template.py::test_tap_bands``, signoff's drc and abutment in CI's
+       ``signoff run signoff/sr16.toml``, ``brief:qa:wells``
+   * - DR-8
+     - In sky130_fd_sc_hd ten cells have no boundary shape, seven are two rows high and
+       four use unithddbl, and in sky130_fd_sc_hdll every cell sits below two wrapper
+       cells, so reading top cells checks none of the 332 macros and reports nothing.
+     - high
+     - The QA kit finds cells by LEF name at any depth and flattens them, reports a
+       missing boundary as a lef finding, checks other sites against their own site, and
+       a test asserts that 437 and 332 cells are checked. The kit is not built yet.
+     - ``brief:qa:templates``, ``brief:qa:lef``
+   * - DR-9
+     - Pin B of a GDI AND draws 0.40 fF with A = 0 and 3.96 fF with A = 1, so a
+       capacitance taken at one side state understates the load tenfold, and a block
+       cross-check against summed Liberty arcs repeats OpenSTA and can't see it.
+     - high
+     - A diffusion pin's Liberty capacitance is the largest over its side states, tested
+       in both orders, and the critical path is compared with an ngspice run of its
+       extracted cells with real drivers and routed loads. Neither is built yet.
+     - ``brief:char``, ``brief:cross:critical-path``
+   * - DR-10
+     - With the slowest side state in every table, the library needs about 28,000
+       transients at three corners, about 3.5 CPU-hours with a model load in every deck,
+       far over the characterisation share.
+     - medium
+     - One model load a process, decks split by side state, every state run at five
+       table points and the slowest swept in full, and a time step bounded by the slew,
+       each with a test. The characteriser is not written yet.
+     - ``brief:char``, ``brief:budget:2-cores``
+   * - DR-11
+     - Abutment over the two kit libraries is about 1.2 million ordered pairs in both
+       flips, about 3 CPU-hours, and grouping by edge profile saves under a fifth.
+     - medium
+     - sr16 is checked in full in every CI run, the kit libraries in full by
+       ``make qa-kits`` with a committed report that names its run, and CI runs the kit
+       code on a fixed, listed set of their cells. None of it is built yet.
+     - ``brief:qa:abutment``, ``brief:qa:kit-reports``
+   * - DR-12
+     - signoff runs one ngspice process per mismatch sample, and the 400 samples of the
+       swing rows cost about 80 to 140 CPU-minutes before its other checks, a share no
+       budget held.
+     - medium
+     - signoff's run is measured on 8 and 2 cores as each part lands, each swing bench is
+       one transient through every vector, and no spec row is cut. It is measured on the
+       six cells so far, with no swing sample in it.
+     - the runs named in ``doc/budget.md``, ``brief:budget:2-cores``
+   * - DR-13
+     - The 2-core case is three to four times over the 60 minutes.
+     - medium
+     - As DR-2, with every KLayout run on one thread, flow core counts from ``nproc`` and
+       each CI stage printing its CPU time. The KLayout runs so far are signoff's own, and
+       the flow does not exist yet.
+     - ``tests/test_stage.py::test_passing_stage_reports_wall_and_cpu``,
+       ``brief:block:platform``, ``brief:budget:2-cores``
+   * - DR-14
+     - A sizing study run one sample a process costs about 10 CPU-hours, and a fault that
+       rebuilds the whole project in its copy costs about 20 minutes, and neither had a
+       budget.
+     - medium
+     - Studies run their samples inside one ngspice process as targets outside
+       ``make test``, with reports that name their run, and each fault has a narrow build
+       and a narrow command. No study and no fault is built yet.
+     - ``brief:study:*``, ``brief:fault:*``
+   * - DR-15
+     - A swing bench that visits the vectors of sr16_and2_1 once in the order 00, 01, 10,
+       11 changes the internal node once, so a mismatch sample whose keeper overpowers the
+       pass path still prints ok = 1.
+     - high
+     - Each swing bench is one continuous transient that enters every vector with each
+       keeper node first at the opposite level, wherever an input change can do so, and
+       judges logic and level after every step. No swing bench is written yet.
+     - ``brief:bench:swing``, ``sr16:spec:and2_1_*``, ``sr16:spec:ha_1_*``
+   * - DR-16
+     - A poly end 0.08 um above y = 0 is legal alone and in every side-by-side pair, but
+       faces the same shape 0.16 um away across the VGND rail in the FS row below, where
+       0.21 um is needed.
+     - high
+     - The QA abutment check stacks N and FS pairs sharing each rail at every site offset
+       and both flips, and the fault stacked_rows plants such a poly end. Neither is
+       built yet. The same kind of fault was met on the first cells, where the tap bands
+       met the opposite implant across the VPWR rail, and the template now runs every
+       implant band 0.19 um past its rail edge.
+     - ``brief:qa:abutment``, ``brief:fault:stacked_rows``, signoff's abutment in CI's
+       ``signoff run signoff/sr16.toml``
+   * - DR-17
+     - Measured with only sr16_and2_1 and sr16_ha_1, signoff's 200 samples look
+       affordable, and sr16_fagdi_1 and sr16_cmpr42_1 later break the 60 minutes.
+     - medium
+     - The share for all 400 samples is reserved now at 7 CPU-seconds a sample, from the
+       model load measured by ``make model-load``, and the other shares are set from what
+       remains.
+     - the budget in ``doc/budget.md``, ``brief:budget:2-cores``

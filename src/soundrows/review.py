@@ -1,0 +1,125 @@
+"""Design review table"""
+
+import fnmatch
+import io
+import re
+from pathlib import Path
+
+import docutils.core
+import docutils.utils
+from docutils import nodes
+
+COLUMNS = ("Finding", "Failing case", "Severity", "Fix, or reason for none", "Covered by")
+FINDINGS = tuple(f"DR-{n}" for n in range(1, 18))
+SEVERITIES = ("high", "medium", "low")
+
+PENDING_KEY = re.compile(r"(brief|sr16):\S+")
+TEST_ID = re.compile(r"(tests/\S+\.py)(?:::(\w+))?")
+DOCUMENT = re.compile(r"doc/\S+")
+
+
+class ReviewError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Return the review table of PATH as a dict of finding to row, in file order"""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ReviewError(f"{path}: cannot read ({error.strerror})") from None
+
+    # Stop on the first warning, because docutils otherwise carries on with a broken table
+    settings = {"report_level": 5, "halt_level": 2, "warning_stream": io.StringIO()}
+    try:
+        document = docutils.core.publish_doctree(text, source_path=str(path), settings_overrides=settings)
+    except docutils.utils.SystemMessage as error:
+        raise ReviewError(f"{path}: docutils: {error}") from None
+
+    tables = list(document.findall(nodes.table))
+    if len(tables) != 1:
+        raise ReviewError(f"{path}: {len(tables)} tables, not one")
+    return findings(path, tables[0])
+
+
+def entries(row):
+    return [entry for entry in row.children if isinstance(entry, nodes.entry)]
+
+
+def cells(row):
+    return [entry.astext().strip() for entry in entries(row)]
+
+
+def findings(path, table):
+    header = [cells(row) for row in table.findall(nodes.row) if isinstance(row.parent, nodes.thead)]
+    if header != [list(COLUMNS)]:
+        raise ReviewError(f"{path}: header is {header}, not {list(COLUMNS)}")
+
+    rows = {}
+    for body in table.findall(nodes.tbody):
+        for line, row in enumerate(body.findall(nodes.row), start=1):
+            values = cells(row)
+            if len(values) != len(COLUMNS):
+                raise ReviewError(f"{path}: row {line} has {len(values)} cells, not {len(COLUMNS)}")
+            entry = dict(zip(COLUMNS, values))
+            entry["names"] = [literal.astext() for literal in entries(row)[-1].findall(nodes.literal)]
+            finding = entry["Finding"]
+
+            # Check every cell, naming the row by its finding where it has one
+            name = finding or f"row {line}"
+            for column in COLUMNS:
+                if not entry[column]:
+                    raise ReviewError(f"{path}: {name}: {column} is empty")
+            if finding not in FINDINGS:
+                raise ReviewError(f"{path}: {name}: not a finding of the review (DR-1 to DR-17)")
+            if finding in rows:
+                raise ReviewError(f"{path}: {finding} appears twice")
+            if entry["Severity"] not in SEVERITIES:
+                raise ReviewError(f"{path}: {finding}: severity {entry['Severity']!r} is not one of {', '.join(SEVERITIES)}")
+            rows[finding] = entry
+
+    missing = [finding for finding in FINDINGS if finding not in rows]
+    if missing:
+        raise ReviewError(f"{path}: no row for {', '.join(missing)}")
+    return rows
+
+
+def pending_keys(path):
+    """Return the row keys of a signoff pending list"""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ReviewError(f"{path}: cannot read ({error.strerror})") from None
+    keys = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, *reason = line.split(None, 1)
+        if not reason:
+            raise ReviewError(f"{path}:{number}: row {key} gives no reason")
+        keys.append(key)
+    return keys
+
+
+def unknown_references(rows, root, pending):
+    """Return each pending key, test or document named in the table that does not exist"""
+    root = Path(root)
+    unknown = []
+    for finding, entry in rows.items():
+        for literal in entry["names"]:
+            if PENDING_KEY.fullmatch(literal):
+                if not fnmatch.filter(pending, literal):
+                    unknown.append(f"{finding}: no row {literal} in signoff/pending")
+            elif match := TEST_ID.fullmatch(literal):
+                test_file = root / match.group(1)
+                if not test_file.is_file():
+                    unknown.append(f"{finding}: no test file {match.group(1)}")
+                elif match.group(2) and f"def {match.group(2)}(" not in test_file.read_text():
+                    unknown.append(f"{finding}: no test {match.group(2)} in {match.group(1)}")
+            elif DOCUMENT.fullmatch(literal):
+                if not (root / literal).is_file():
+                    unknown.append(f"{finding}: no document {literal}")
+    return unknown
+

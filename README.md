@@ -1,6 +1,6 @@
 # sound-rows
 
-sound-rows is sr16, a standard-cell library for SKY130 on a 16-track row (5.44 um), with GDI, pass-transistor and CMOS arithmetic cells for multiplier work, and a Python QA kit that tells you whether a cell library is fit to place before anyone routes. The row itself is described in [docs/template.md](docs/template.md).
+sound-rows is sr16, a standard-cell library for SKY130 on a 16-track row (5.44 um), with GDI, pass-transistor and CMOS arithmetic cells for multiplier work, and a Python QA kit that tells you whether a cell library is fit to place before anyone routes. The row itself is described in [doc/template.md](doc/template.md). The design review's findings and what covers each are in [doc/design_review.rst](doc/design_review.rst), and the CI budget with its measured run times is in [doc/budget.md](doc/budget.md).
 
 ## Cells
 
