@@ -143,8 +143,8 @@ finding is missing, a cell is empty, or a named row or test does not exist.
      - As DR-2, with every KLayout run on one thread, flow core counts from ``nproc`` and
        each CI stage printing its CPU time. The KLayout runs so far are signoff's own, and
        the flow does not exist yet.
-     - ``tests/test_stage.py::test_passing_stage_reports_wall_and_cpu``,
-       ``brief:block:platform``, ``brief:budget:2-cores``
+     - ``tests/test_stage.py::test_passing_stage_reports_wall_and_cpu``, the runs named
+       in ``doc/budget.md``, ``brief:block:platform``, ``brief:budget:2-cores``
    * - DR-14
      - A sizing study run one sample a process costs about 10 CPU-hours, and a fault that
        rebuilds the whole project in its copy costs about 20 minutes, and neither had a
