@@ -52,6 +52,7 @@ FAILING = {
     "truncated.rst": "(WARNING/2) Blank line required after table",
     "no_table.rst": "0 tables, not one",
     "no_such_review.rst": "cannot read",
+    "not_text.rst": "not UTF-8 text",
 }
 
 

@@ -22,13 +22,19 @@ class ReviewError(ValueError):
     pass
 
 
+def read_text(path):
+    try:
+        return path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise ReviewError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise ReviewError(f"{path}: not UTF-8 text (byte {error.start})") from None
+
+
 def read_table(path):
     """Return the review table of PATH as a dict of finding to row, in file order"""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ReviewError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
 
     # Stop on the first warning, because docutils otherwise carries on with a broken table
     settings = {"report_level": 5, "halt_level": 2, "warning_stream": io.StringIO()}
@@ -88,10 +94,7 @@ def findings(path, table):
 def pending_keys(path):
     """Return the row keys of a signoff pending list"""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ReviewError(f"{path}: cannot read ({error.strerror})") from None
+    lines = read_text(path).splitlines()
     keys = []
     for number, line in enumerate(lines, start=1):
         if not line.strip() or line.lstrip().startswith("#"):
