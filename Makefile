@@ -20,11 +20,18 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CENTRAL_CELLS := sr16_tap_1 sr16_fill_1 sr16_fill_2 sr16_fill_4 sr16_tie_1 sr16_inv_2
 CELLS := $(CENTRAL_CELLS)
 
+# Cells with Liberty, in library order; tap and fill cells have none
+LIB_CELLS := sr16_tie_1 sr16_inv_2
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+LIBS := $(foreach c,$(CORNERS),build/lib/sr16__$(c).lib)
+CHAR_SOURCES := $(wildcard src/soundrows/char/*.py) tech/sr16_char.toml signoff/sr16.limits.toml
+
 view_files = $(foreach c,$(1),build/sch/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all venv views views-central update-views test stage-central stage-signoff signoff model-load clean
+.PHONY: all venv views views-central characterise update-views test stage-views stage-signoff signoff \
+	model-load clean
 
-all: venv views
+all: venv views characterise
 
 # Python environment
 venv: $(VENV)/.installed
@@ -59,18 +66,38 @@ build/sch/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 		|| { tail -n 20 build/log/$*.xschem.log; exit 1; }
 	test -s $@
 
-# Copy rebuilt abstracts over the committed ones, after a layout change
-update-views: views
+# Extracted netlists, which characterisation and signoff both simulate
+build/extracted/%.spice: build/gds/%.gds build/sch/%.spice signoff/sr16.toml
+	@mkdir -p build/log
+	@echo "extract $*"
+	@signoff extract signoff/sr16.toml $* > build/log/$*.extract.log 2>&1 \
+		|| { tail -n 20 build/log/$*.extract.log; exit 1; }
+	test -s $@
+
+# Liberty at every corner, then models with specify delays from the typical corner
+characterise: $(LIBS) $(foreach c,$(CELLS),build/verilog/$(c).v)
+
+$(LIBS) &: $(foreach c,$(LIB_CELLS),build/extracted/$(c).spice cells/$(c)/$(c).v lef/$(c).lef) $(CHAR_SOURCES)
+	$(VENV_PYTHON) -m soundrows.char $(LIB_CELLS)
+
+build/verilog/%.v: cells/$$*/$$*.v build/lib/sr16__tt_025C_1v80.lib src/soundrows/char/specify.py
+	$(VENV_PYTHON) -m soundrows.char.specify --lib build/lib/sr16__tt_025C_1v80.lib $*
+
+# Copy rebuilt views over the committed ones, after a layout or circuit change
+update-views: views characterise
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+	cp $(LIBS) lib/
+	cp $(foreach c,$(CELLS),build/verilog/$(c).v) verilog/
 
 # Test stages, each stopping make test at its first failure
 test: venv
-	$(STAGE) central -- $(MAKE) --no-print-directory stage-central
+	$(STAGE) views -- $(MAKE) --no-print-directory stage-views
+	$(STAGE) characterise -- $(MAKE) --no-print-directory characterise
+	$(STAGE) pytest -- $(VENV_PYTHON) -m pytest tests
 	$(STAGE) signoff -- $(MAKE) --no-print-directory stage-signoff
 
-stage-central:
-	$(MAKE) --no-print-directory -j $(JOBS) views-central
-	$(VENV_PYTHON) -m pytest tests
+stage-views:
+	$(MAKE) --no-print-directory -j $(JOBS) views-central $(foreach c,$(LIB_CELLS),build/extracted/$(c).spice)
 
 stage-signoff signoff:
 	signoff run signoff/sr16.toml

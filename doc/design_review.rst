@@ -107,10 +107,13 @@ finding is missing, a cell is empty, or a named row or test does not exist.
        capacitance taken at one side state understates the load tenfold, and a block
        cross-check against summed Liberty arcs repeats OpenSTA and can't see it.
      - high
-     - A diffusion pin's Liberty capacitance is the largest over its side states, tested
-       in both orders, and the critical path is compared with an ngspice run of its
-       extracted cells with real drivers and routed loads. Neither is built yet.
-     - ``brief:char``, ``brief:cross:critical-path``
+     - The characteriser measures every input's capacitance in every side state and
+       writes the largest, tested in both orders. The critical path is to be compared
+       with an ngspice run of its extracted cells with real drivers and routed loads,
+       which is not built yet.
+     - ``tests/test_char.py::test_pin_capacitance_is_the_largest_over_side_states``,
+       ``tests/test_char.py::test_largest_capacitance_is_chosen_in_either_order``,
+       ``brief:cross:critical-path``
    * - DR-10
      - With the slowest side state in every table, the library needs about 28,000
        transients at three corners, about 3.5 CPU-hours with a model load in every deck,
@@ -118,8 +121,14 @@ finding is missing, a cell is empty, or a named row or test does not exist.
      - medium
      - One model load a process, decks split by side state, every state run at five
        table points and the slowest swept in full, and a time step bounded by the slew,
-       each with a test. The characteriser is not written yet.
-     - ``brief:char``, ``brief:budget:2-cores``
+       each with a test. A process loads only the continuous part of the kit's model
+       section, which gives the same figures in 0.2 s instead of 8 s. The library is
+       still estimated at 290 to 980 CPU-minutes, almost all of it in transients, so the
+       share is not met.
+     - ``tests/test_char.py::test_screen_sweeps_only_chosen_states``,
+       ``tests/test_char.py::test_table_point_agrees_with_a_1ps_step``,
+       ``tests/test_char.py::test_subset_of_the_model_section_gives_the_same_figures``,
+       ``doc/budget.md``, ``brief:budget:2-cores``
    * - DR-11
      - Abutment over the two kit libraries is about 1.2 million ordered pairs in both
        flips, about 3 CPU-hours, and grouping by edge profile saves under a fifth.

@@ -1,0 +1,121 @@
+"""Tables, capacitances and leakage from the figures of the runs"""
+
+from dataclasses import dataclass, field
+
+from soundrows.char import CharError
+from soundrows.char.plan import state_label
+
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER = ("rise_power", "fall_power")
+
+
+def edge_figures(figures, vdd, load, output_rising):
+    """Delay, transition and internal energy of one transient, in seconds and joules
+
+    The internal energy is what the supply gave, less the starting state's leakage over
+    the run and, on a rising output, the load's C V^2.
+    """
+    supplied = -vdd * figures["charge"]
+    leakage = -vdd * figures["i0"] * figures["stop"]
+    internal = supplied - leakage - (load * vdd * vdd if output_rising else 0.0)
+    edge = "rise" if output_rising else "fall"
+    return {
+        f"cell_{edge}": figures["delay"],
+        f"{edge}_transition": figures["transition"],
+        f"{edge}_power": internal,
+    }
+
+
+def point_figures(results, group, state, points, vdd, loads):
+    """{(i, j): {table: value}} of one side state of a group"""
+    table = {}
+    for i, j in points:
+        values = {}
+        for edge in ("r", "f"):
+            key = f"{group.name}:{state_label(state)}:{i}:{j}:{edge}"
+            if key not in results:
+                raise CharError(f"{group.name}: no result for {key}")
+            rising_input = edge == "r"
+            rising = rising_input == (group.sense == "positive_unate")
+            values.update(edge_figures(results[key], vdd, loads[j], rising))
+        table[(i, j)] = values
+    return table
+
+
+def slowest_states(screen):
+    """States that are slowest in any timing table at any screened point
+
+    SCREEN maps each side state, in a fixed order, to {point: {table: value}}.
+    On equal values the earlier state is taken.
+    """
+    states = list(screen)
+    if not states:
+        raise CharError("no side state to choose from")
+    points = list(screen[states[0]])
+    chosen = []
+    for point in points:
+        for table in TIMING:
+            best = None
+            for state in states:
+                value = screen[state][point][table]
+                if best is None or value > best[1]:
+                    best = (state, value)
+            if best[0] not in chosen:
+                chosen.append(best[0])
+    return [state for state in states if state in chosen]
+
+
+def pointwise_largest(sweeps, tables):
+    """{table: {point: value}}, each entry the largest over the swept states"""
+    if not sweeps:
+        raise CharError("no swept side state")
+    states = list(sweeps)
+    merged = {}
+    for table in tables:
+        merged[table] = {}
+        for point in sweeps[states[0]]:
+            merged[table][point] = max(sweeps[state][point][table] for state in states)
+    return merged
+
+
+def largest(values):
+    """(state, value) with the largest value; on equal values the earlier state"""
+    best = None
+    for state, value in values.items():
+        if best is None or value > best[1]:
+            best = (state, value)
+    if best is None:
+        raise CharError("no value to choose from")
+    return best
+
+
+def pin_capacitance(results, pin, states, vdd):
+    """Largest rise and fall capacitance of PIN over its side states, as charge over swing"""
+    rise = {}
+    fall = {}
+    for state in states:
+        label = state_label(state)
+        charge_rise = -results[f"cap:{pin}:{label}:r"]["charge"]
+        charge_fall = results[f"cap:{pin}:{label}:f"]["charge"]
+        for charge, into in ((charge_rise, rise), (charge_fall, fall)):
+            if charge <= 0:
+                raise CharError(f"{pin} in state {label}: the input drew no charge ({charge:g} C)")
+            into[state] = charge / vdd
+    return largest(rise)[1], largest(fall)[1]
+
+
+@dataclass
+class GroupTables:
+    group: object
+    states: list
+    timing: dict
+    power: dict
+
+
+@dataclass
+class CellTables:
+    cell: object
+    corner: object
+    leakage: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)

@@ -1,0 +1,6 @@
+# Test corner
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25

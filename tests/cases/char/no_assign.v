@@ -1,0 +1,3 @@
+// model whose output is never assigned
+module sr16_bad_1 (input A, output Y);
+endmodule

@@ -1,0 +1,421 @@
+"""Characteriser"""
+
+import dataclasses
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from soundrows.char import CharError
+from soundrows.char.__main__ import main as char_main
+from soundrows.char.deck import last_stop, model_lines, read_output, write_deck
+from soundrows.char.estimate import counts, measured, planned_logic
+from soundrows.char.liberty import write_liberty
+from soundrows.char.logic import parse_expression, read_logic
+from soundrows.char.plan import (
+    Job,
+    capacitance_points,
+    edge_points,
+    leakage_points,
+    read_cell,
+    read_corners,
+    read_settings,
+)
+from soundrows.char.run import Characterisation, run_job
+from soundrows.char.specify import read_library, write_model
+from soundrows.char.tables import (
+    TIMING,
+    largest,
+    pin_capacitance,
+    pointwise_largest,
+    slowest_states,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "char"
+OUTPUT = CASES / "output"
+MODELS = CASES / "models.lib"
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+@pytest.fixture(scope="module")
+def settings():
+    return read_settings(CASES / "settings.toml")
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return read_corners(CASES / "limits.toml")[0]
+
+
+def case_cell(name, settings, netlist=None):
+    return read_cell(name, CASES / f"{name}.v", netlist or CASES / f"{name}.spice", CASES / f"{name}.lef", settings)
+
+
+def base_job(cell, corner, settings):
+    return Job(cell, corner, "base", capacitance_points(settings, cell) + leakage_points(cell))
+
+
+def fails(match, call, *arguments):
+    with pytest.raises(CharError, match=match) as caught:
+        call(*arguments)
+    print(caught.value)
+
+
+# logic from the behavioural model
+
+def test_groups_split_a_non_unate_arc_by_sense(settings):
+    logic = case_cell("sr16_mix_1", settings).logic
+    groups = {group.name: group for group in logic.groups()}
+    print(sorted(groups))
+    assert groups["A-X-pos"].when == "!B"
+    assert groups["A-X-neg"].when == "B"
+    assert groups["A-Y-neg"].when is None
+    assert len(groups["A-Y-neg"].states) == 3
+    assert len(groups["B-Y-neg"].states) == 1
+    assert not any(group.input == "C" and group.output == "X" for group in groups.values())
+
+
+def test_function_follows_verilog_precedence():
+    tree = parse_expression("A | B & C ^ D")
+    assert tree == ("|", ("pin", "A"), ("^", ("&", ("pin", "B"), ("pin", "C")), ("pin", "D")))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.v", "unexpected|ends early"),
+    ("no_assign.v", "has no assign"),
+    ("missing.v", "can't read the model"),
+])
+def test_bad_model_fails(case, message):
+    fails(message, read_logic, CASES / case)
+
+
+# inputs that must fail before any simulation
+
+def test_missing_netlist_fails(settings):
+    fails(r"no_such\.spice: can't read the extracted netlist", case_cell, "sr16_slow_1", settings,
+          CASES / "no_such.spice")
+
+
+def test_netlist_of_another_cell_fails(settings):
+    fails("no subcircuit sr16_slow_1", case_cell, "sr16_slow_1", settings, CASES / "sr16_mix_1.spice")
+
+
+def test_missing_settings_key_fails(tmp_path):
+    text = (CASES / "settings.toml").read_text().replace("settle_tries = 5\n", "")
+    (tmp_path / "settings.toml").write_text(text)
+    fails("no settle_tries", read_settings, tmp_path / "settings.toml")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("delay_pct = 50", "delay_pct = 80", "thresholds"),
+    ("slews_ns = [0.02, 0.1, 0.5]", "slews_ns = [0.1, 0.02, 0.5]", "must rise"),
+    ("loads = 3", "loads = 1", "loads must be 2"),
+])
+def test_settings_out_of_order_fail(tmp_path, old, new, message):
+    (tmp_path / "settings.toml").write_text((CASES / "settings.toml").read_text().replace(old, new))
+    fails(message, read_settings, tmp_path / "settings.toml")
+
+
+# time step bound
+
+def test_step_follows_the_ramp_below_its_cap(settings):
+    slew = 0.6 * 50 * 4.99e-12 / 1.0
+    assert settings.step(slew) == pytest.approx(4.99e-12)
+
+
+def test_step_is_capped_just_past_the_limit(settings):
+    slew = 0.6 * 50 * 5.01e-12
+    assert settings.step(slew) == pytest.approx(5e-12)
+
+
+def test_run_needing_more_steps_than_the_limit_fails(settings, corner):
+    job = slow_edge_job(settings, corner)
+    steps = job_steps(settings, job)
+    print(f"{steps:.0f} steps on the last retry")
+    assert write_deck(job, dataclasses.replace(settings, max_steps=int(steps) + 1), MODELS)
+    fails("more than", write_deck, job, dataclasses.replace(settings, max_steps=int(steps) - 1), MODELS)
+
+
+# choice of side state and capacitance
+
+def screen_of(values):
+    """Screen results with every timing table at VALUE for each state"""
+    return {state: {(0, 0): {table: value for table in TIMING}} for state, value in values}
+
+
+def test_slowest_state_is_chosen_in_either_order():
+    slow, fast = (("B", 0),), (("B", 1),)
+    assert slowest_states(screen_of([(slow, 2e-10), (fast, 1e-10)])) == [slow]
+    assert slowest_states(screen_of([(fast, 1e-10), (slow, 2e-10)])) == [slow]
+
+
+def test_state_slowest_in_one_table_at_one_point_is_kept():
+    first, second = (("B", 0),), (("B", 1),)
+    screen = {
+        first: {(0, 0): {table: 2.0 for table in TIMING}, (1, 1): {table: 2.0 for table in TIMING}},
+        second: {(0, 0): {table: 1.0 for table in TIMING}, (1, 1): {table: 1.0 for table in TIMING}},
+    }
+    screen[second][(1, 1)]["fall_transition"] = 2.5
+    assert slowest_states(screen) == [first, second]
+    reversed_screen = {second: screen[second], first: screen[first]}
+    assert slowest_states(reversed_screen) == [second, first]
+
+
+def test_tables_take_the_largest_state_at_each_point_in_either_order():
+    first = {(0, 0): {"cell_rise": 3.0}, (0, 1): {"cell_rise": 1.0}}
+    second = {(0, 0): {"cell_rise": 2.0}, (0, 1): {"cell_rise": 4.0}}
+    for sweeps in ({"s1": first, "s2": second}, {"s2": second, "s1": first}):
+        assert pointwise_largest(sweeps, ["cell_rise"]) == {"cell_rise": {(0, 0): 3.0, (0, 1): 4.0}}
+
+
+def test_largest_capacitance_is_chosen_in_either_order():
+    small, big = (("A", 0),), (("A", 1),)
+    assert largest({small: 1e-15, big: 9e-15}) == (big, 9e-15)
+    assert largest({big: 9e-15, small: 1e-15}) == (big, 9e-15)
+
+
+def test_pin_capacitance_is_the_largest_over_side_states():
+    vdd = 1.8
+    states = [(("B", 0),), (("B", 1),)]
+    results = {
+        "cap:A:B0:r": {"charge": -1.8e-15}, "cap:A:B0:f": {"charge": 9.0e-15},
+        "cap:A:B1:r": {"charge": -9.0e-15}, "cap:A:B1:f": {"charge": 1.8e-15},
+    }
+    rise, fall = pin_capacitance(results, "A", states, vdd)
+    assert rise == pytest.approx(5e-15)
+    assert fall == pytest.approx(5e-15)
+    rise, fall = pin_capacitance(results, "A", list(reversed(states)), vdd)
+    assert (rise, fall) == (pytest.approx(5e-15), pytest.approx(5e-15))
+
+
+def test_input_that_draws_no_charge_fails():
+    results = {"cap:A:all:r": {"charge": 0.0}, "cap:A:all:f": {"charge": 1e-15}}
+    fails("drew no charge", pin_capacitance, results, "A", [()], 1.8)
+
+
+# ngspice output
+
+@pytest.fixture(scope="module")
+def output_job(settings, corner):
+    return base_job(case_cell("sr16_slow_1", settings), corner, settings)
+
+
+def test_complete_output_is_read(output_job):
+    results = read_output((OUTPUT / "good.out").read_text(), output_job, 5)
+    assert results["leak:A1"] == {"power": 4.1e-12}
+    assert results["cap:A:all:r"]["charge"] == -2.1e-15
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.out", r"charge is not a number \('2\.1\.E-15'\)"),
+    ("empty_value.out", "power is not a number"),
+    ("truncated.out", "truncated: 2 of 4 points missing"),
+    ("no_end.out", "truncated: no end mark"),
+    ("error.out", "ngspice: Error: measure"),
+    ("timestep.out", "Timestep too small"),
+    ("unsettled.out", "did not settle within 5 runs"),
+    ("wrong_level.out", "not at the level its function gives"),
+    ("missing_figure.out", "printed"),
+    ("repeated.out", "printed twice"),
+    ("unknown_point.out", "unknown point"),
+])
+def test_broken_output_fails(output_job, case, message):
+    fails(message, read_output, (OUTPUT / case).read_text(), output_job, 5)
+
+
+# runs on the test models, which load at once
+
+def test_output_just_outside_the_settle_band_fails(settings, corner, tmp_path):
+    cell = case_cell("sr16_hiweak_1", settings, CASES / "hi_98.9.spice")
+    fails("leak:all: an output is not at the level", run_job, base_job(cell, corner, settings), settings,
+          MODELS.resolve(), tmp_path)
+
+
+def test_output_just_inside_the_settle_band_passes(settings, corner, tmp_path):
+    cell = case_cell("sr16_hiweak_1", settings, CASES / "hi_99.1.spice")
+    outcome = run_job(base_job(cell, corner, settings), settings, MODELS.resolve(), tmp_path)
+    assert outcome.results["leak:all"]["power"] > 0
+
+
+def slow_edge_job(settings, corner):
+    cell = case_cell("sr16_slow_1", settings)
+    group = cell.logic.groups()[0]
+    points = edge_points(settings, cell, group, group.states[0], [(1, 0)])
+    return Job(cell, corner, "slow", points[:1])
+
+
+def job_steps(settings, job):
+    edge = job.points[0]
+    return last_stop(edge, job.cell, settings) / settings.step(edge.slew)
+
+
+def test_output_that_settles_one_retry_too_late_fails(settings, corner, tmp_path):
+    short = dataclasses.replace(settings, settle_tries=3)
+    fails("did not settle within 3 runs", run_job, slow_edge_job(short, corner), short, MODELS.resolve(), tmp_path)
+
+
+def test_output_that_settles_on_the_last_retry_passes(settings, corner, tmp_path):
+    enough = dataclasses.replace(settings, settle_tries=4)
+    outcome = run_job(slow_edge_job(enough, corner), enough, MODELS.resolve(), tmp_path)
+    figures = next(iter(outcome.results.values()))
+    print(figures)
+
+    # An RC output: 50% at tau ln 2 and 20% to 80% in tau ln 4, with tau = 100 kohm x (10 fF + 1 fF load)
+    tau = 100e3 * (10e-15 + 1e-15)
+    assert figures["delay"] == pytest.approx(tau * 0.6931, rel=0.02)
+    assert figures["transition"] == pytest.approx(tau * 1.3863, rel=0.02)
+
+
+@pytest.fixture(scope="module")
+def mixed(settings, corner, tmp_path_factory):
+    """sr16_mix_1 characterised on the test models, its Liberty and its Verilog"""
+    work = tmp_path_factory.mktemp("mix")
+    cell = case_cell("sr16_mix_1", settings)
+    run = Characterisation([cell], [corner], settings, MODELS.resolve(), work / "runs", workers=2)
+    run.run()
+    tables = run.tables(cell, corner)
+    liberty = work / "sr16__test.lib"
+    write_liberty(liberty, corner, settings, [tables])
+    write_model(CASES / "sr16_mix_1.v", read_library(liberty), liberty, work / "verilog")
+    return run, tables, liberty, work / "verilog" / "sr16_mix_1.v"
+
+
+def test_screen_sweeps_only_chosen_states(mixed):
+    run, tables, _, _ = mixed
+    group = next(item for item in tables.groups if item.group.name == "A-Y-neg")
+    chosen = run.chosen[("sr16_mix_1", "tt_025C_1v80", "A-Y-neg")]
+    print(chosen)
+    assert group.states == chosen
+    assert set(chosen) <= set(group.group.states)
+    swept = [outcome.job.name for outcome in run.outcomes if outcome.job.name.startswith("sweep A-Y-neg")]
+    assert len(swept) == len(chosen)
+
+
+def test_table_holds_the_slowest_swept_state_at_every_point(mixed, settings):
+    run, tables, _, _ = mixed
+    from soundrows.char.plan import table_points
+    from soundrows.char.tables import point_figures
+
+    cell = run.cells[0]
+    corner = run.corners[0]
+    results = run.results(cell, corner)
+    for group_tables in tables.groups:
+        for state in group_tables.states:
+            figures = point_figures(results, group_tables.group, state, table_points(settings, cell),
+                                    corner.vdd, cell.loads)
+            for point, values in figures.items():
+                for table in TIMING:
+                    assert group_tables.timing[table][point] >= values[table]
+
+
+def test_liberty_of_a_mixed_cell_reads_in_opensta_without_warning(mixed, tmp_path):
+    _, _, liberty, _ = mixed
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {liberty}\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.strip() == "" and result.stderr.strip() == ""
+
+
+def test_model_holds_a_conditional_path_for_each_sense(mixed, tmp_path):
+    _, _, _, model = mixed
+    text = model.read_text()
+    print(text)
+    assert text.startswith("// Generated by python -m soundrows.char.specify")
+    assert "if (!B) (A +=> X)" in text
+    assert "if (B) (A -=> X)" in text
+    assert "(A -=> Y)" in text
+    result = subprocess.run(["iverilog", "-o", str(tmp_path / "model.vvp"), str(model)], capture_output=True,
+                            text=True)
+    print(result.stderr)
+    assert result.returncode == 0
+
+
+def test_cli_fails_on_a_missing_netlist(tmp_path, capsys):
+    shutil.copytree(ROOT / "cells" / "sr16_inv_2", tmp_path / "cells" / "sr16_inv_2")
+    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    code = char_main(["sr16_inv_2", "--root", str(tmp_path), "--settings", str(ROOT / "tech" / "sr16_char.toml"),
+                      "--limits", str(ROOT / "signoff" / "sr16.limits.toml")])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert "build/extracted/sr16_inv_2.spice: can't read the extracted netlist" in error
+    assert not (tmp_path / "build" / "lib").exists()
+
+
+# one table point of sr16_inv_2 on the kit's models against a 1 ps step
+
+def test_table_point_agrees_with_a_1ps_step(tmp_path):
+    kit_settings = read_settings(ROOT / "tech" / "sr16_char.toml")
+    corner = read_corners(ROOT / "signoff" / "sr16.limits.toml")[0]
+    cell = read_cell("sr16_inv_2", ROOT / "cells/sr16_inv_2/sr16_inv_2.v", ROOT / "build/extracted/sr16_inv_2.spice",
+                     ROOT / "lef/sr16_inv_2.lef", kit_settings)
+    group = cell.logic.groups()[0]
+    point = (5, 2)
+    fine = dataclasses.replace(kit_settings, steps_per_ramp=1e-9, step_max=1e-12)
+    print(f"slew {kit_settings.slews[point[0]]:g} s, load {cell.loads[point[1]]:g} F, "
+          f"step {kit_settings.step(kit_settings.slews[point[0]]):g} s against 1 ps")
+    assert kit_settings.step(kit_settings.slews[point[0]]) > 1e-12
+
+    figures = []
+    for name, chosen in (("table", kit_settings), ("fine", fine)):
+        points = edge_points(chosen, cell, group, group.states[0], [point])
+        outcome = run_job(Job(cell, corner, name, points), chosen, KIT_MODELS, tmp_path / name)
+        figures.append(outcome.results)
+    table, fine_results = figures
+    for key in table:
+        for name in ("delay", "transition"):
+            difference = abs(table[key][name] - fine_results[key][name])
+            print(f"{key} {name}: {table[key][name]:.4g} s, 1 ps step {fine_results[key][name]:.4g} s")
+            assert difference <= max(0.01 * abs(fine_results[key][name]), 0.5e-12)
+        charge = fine_results[key]["charge"]
+        assert abs(table[key]["charge"] - charge) <= 0.01 * abs(charge)
+
+
+def test_subset_of_the_model_section_gives_the_same_figures(tmp_path):
+    kit_settings = read_settings(ROOT / "tech" / "sr16_char.toml")
+    corner = read_corners(ROOT / "signoff" / "sr16.limits.toml")[1]
+    cell = read_cell("sr16_inv_2", ROOT / "cells/sr16_inv_2/sr16_inv_2.v", ROOT / "build/extracted/sr16_inv_2.spice",
+                     ROOT / "lef/sr16_inv_2.lef", kit_settings)
+    group = cell.logic.groups()[0]
+    points = edge_points(kit_settings, cell, group, group.states[0], [(3, 3)]) + leakage_points(cell)
+    job = Job(cell, corner, "models", points)
+    subset = run_job(job, kit_settings, KIT_MODELS, tmp_path / "subset")
+    whole = run_job(job, kit_settings, KIT_MODELS, tmp_path / "whole", whole_models=True)
+    print(f"CPU {subset.cpu:.1f} s with the subset, {whole.cpu:.1f} s with the whole section")
+    assert subset.results == whole.results
+
+
+def test_section_missing_from_the_model_library_fails(tmp_path):
+    fails("no section ss", model_lines, MODELS, "ss")
+    fails("can't read the model library", model_lines, tmp_path / "none.lib", "tt")
+
+
+# library estimate
+
+SUMMARIES = CASES / "summary"
+
+
+def test_estimate_reads_model_load_and_transient_cost():
+    load, transient = measured(SUMMARIES / "good.json")
+    assert load == pytest.approx(0.3)
+    assert transient == pytest.approx(0.055)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_load.json", "needs runs of sr16_tie_1"),
+    ("truncated.json", "can't read the summary"),
+    ("missing.json", "can't read the summary"),
+])
+def test_estimate_fails_on_a_bad_summary(case, message):
+    fails(message, measured, SUMMARIES / case)
+
+
+def test_estimate_counts_points_of_a_single_state_cell():
+    logic, _ = planned_logic("sr16_and2_1")
+    transients, operating, runs = counts(logic, 49, 5, worst=True)
+    assert (transients, operating, runs) == (2 * 2 * 2 + 2 * 98, 4, 3)
