@@ -4,6 +4,7 @@ import dataclasses
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -27,6 +28,7 @@ from soundrows.char.run import Characterisation, run_job
 from soundrows.char.specify import read_library, write_model
 from soundrows.char.tables import (
     TIMING,
+    edge_figures,
     largest,
     pin_capacitance,
     pointwise_largest,
@@ -419,3 +421,131 @@ def test_estimate_counts_points_of_a_single_state_cell():
     logic, _ = planned_logic("sr16_and2_1")
     transients, operating, runs = counts(logic, 49, 5, worst=True)
     assert (transients, operating, runs) == (2 * 2 * 2 + 2 * 98, 4, 3)
+
+
+# units, senses and edges, read back from the written views
+
+def test_energy_subtracts_the_load_only_on_a_rising_output():
+    figures = {"charge": -1e-14, "i0": 0.0, "stop": 1e-9, "delay": 1e-11, "transition": 2e-11}
+    rising = edge_figures(figures, 1.8, 1e-15, True)
+    falling = edge_figures(figures, 1.8, 1e-15, False)
+    assert rising["rise_power"] == pytest.approx(1.8e-14 - 1e-15 * 1.8 ** 2)
+    assert falling["fall_power"] == pytest.approx(1.8e-14)
+    assert rising["cell_rise"] == falling["cell_fall"] == 1e-11
+
+
+def test_output_transition_of_zero_fails():
+    figures = {"charge": -1e-14, "i0": 0.0, "stop": 1e-9, "delay": 1e-11, "transition": 0.0}
+    fails("output transition of 0 s", edge_figures, figures, 1.8, 1e-15, True, "A-Y-neg:all:0:0:r")
+
+
+def test_falling_edge_of_an_rc_output_matches_the_hand_calculation(settings, corner, tmp_path):
+    cell = case_cell("sr16_slow_1", settings)
+    group = cell.logic.groups()[0]
+    points = edge_points(settings, cell, group, group.states[0], [(1, 0)])
+    falling = [point for point in points if not point.rising]
+    outcome = run_job(Job(cell, corner, "slow", falling), settings, MODELS.resolve(), tmp_path)
+    figures = next(iter(outcome.results.values()))
+    tau = 100e3 * (10e-15 + 1e-15)
+    print(figures)
+    assert figures["delay"] == pytest.approx(tau * 0.6931, rel=0.02)
+    assert figures["transition"] == pytest.approx(tau * 1.3863, rel=0.02)
+
+
+def test_liberty_entries_are_the_measured_figures_in_ns_and_pj(mixed, settings):
+    run, _, liberty, _ = mixed
+    cell = run.cells[0]
+    corner = run.corners[0]
+    results = run.results(cell, corner)
+    state = "B0C0" if ("sr16_mix_1", corner.name, "A-X-pos") in run.chosen else None
+    timing = find_group(read_library(liberty), "X", "A", "positive_unate")
+    power = find_group(read_library(liberty), "X", "A", None, "internal_power", "!B")
+
+    # one chosen state at one point: the table is at least its figure, and equal for the slowest
+    i, j = 1, 2
+    candidates = [key for key in results if key.startswith("A-X-pos:") and key.endswith(f":{i}:{j}:r")]
+    delays = [results[key]["delay"] for key in candidates]
+    print(candidates, delays, state)
+    assert table_entry(timing, "cell_rise", i, j) == pytest.approx(max(delays) * 1e9, rel=1e-5)
+
+    energies = [edge_figures(results[key], corner.vdd, cell.loads[j], True)["rise_power"] for key in candidates]
+    assert table_entry(power, "rise_power", i, j) == pytest.approx(max(energies) * 1e12, rel=1e-5)
+    assert table_entry(timing, "cell_rise", 0, 0) * 1e-9 < 1e-9
+
+
+def test_table_is_no_faster_than_any_state_at_the_screened_points(mixed, settings):
+    run, tables, _, _ = mixed
+    from soundrows.char.plan import screen_points
+    from soundrows.char.tables import point_figures
+
+    cell = run.cells[0]
+    corner = run.corners[0]
+    results = run.results(cell, corner)
+    group_tables = next(item for item in tables.groups if item.group.name == "A-Y-neg")
+    for state in group_tables.group.states:
+        screened = point_figures(results, group_tables.group, state, screen_points(settings, cell), corner.vdd,
+                                 cell.loads)
+        for point, values in screened.items():
+            for table in TIMING:
+                assert group_tables.timing[table][point] >= values[table] * (1 - 1e-6)
+
+
+def test_specify_delays_are_the_centre_rise_and_fall_entries(mixed):
+    _, _, liberty, model = mixed
+    timing = find_group(read_library(liberty), "Y", "A", "negative_unate")
+    rise = table_entry(timing, "cell_rise", 1, 1)
+    fall = table_entry(timing, "cell_fall", 1, 1)
+    assert rise != fall
+    assert f"(A -=> Y) = ({rise:.4f}, {fall:.4f});" in model.read_text()
+
+
+def test_model_of_a_cell_missing_from_the_liberty_fails(mixed, tmp_path):
+    _, _, liberty, _ = mixed
+    fails("no cell sr16_slow_1, which has outputs", write_model, CASES / "sr16_slow_1.v", read_library(liberty),
+          liberty, tmp_path)
+
+
+def test_model_of_a_cell_without_outputs_needs_no_liberty(mixed, tmp_path):
+    _, _, liberty, _ = mixed
+    assert write_model(ROOT / "cells/sr16_tap_1/sr16_tap_1.v", read_library(liberty), liberty, tmp_path) == 0
+    assert (tmp_path / "sr16_tap_1.v").read_text().startswith("// Generated by")
+
+
+def test_characteriser_and_signoff_simulate_with_the_same_gmin():
+    kit_settings = read_settings(ROOT / "tech" / "sr16_char.toml")
+    with open(ROOT / "signoff" / "sr16.toml", "rb") as stream:
+        options = tomllib.load(stream)["spice"]["options"]
+    print(options, kit_settings.gmin)
+    assert f"gmin={kit_settings.gmin:g}" in options.split()
+
+
+def test_failed_job_kills_the_jobs_still_running(settings, corner, tmp_path):
+    # Give sr16_slow_1's two jobs a step small enough to run for minutes, and a worker each
+    slow = dataclasses.replace(settings, steps_per_ramp=1e5, max_steps=10 ** 12)
+    long_cell = case_cell("sr16_slow_1", slow)
+    failing = case_cell("sr16_hiweak_1", slow, CASES / "hi_98.9.spice")
+    run = Characterisation([long_cell, failing], [corner], slow, MODELS.resolve(), tmp_path, workers=3)
+    with pytest.raises(CharError, match="not at the level") as caught:
+        run.run()
+    print(caught.value, [process.returncode for process in run.processes])
+    assert any(process.returncode is not None and process.returncode < 0 for process in run.processes)
+
+
+def find_group(library, output, related, sense, kind="timing", when=None):
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin.args[0]).strip('"') != output:
+                continue
+            for group in pin.get_groups(kind):
+                if str(group["related_pin"]).strip('"') != related:
+                    continue
+                if sense and str(group["timing_sense"]) != sense:
+                    continue
+                if when and str(group["when"]).strip('"') != when:
+                    continue
+                return group
+    raise AssertionError(f"no {kind} group {related} to {output}")
+
+
+def table_entry(group, table, i, j):
+    return float(group.get_groups(table)[0].get_array("values")[i][j])

@@ -74,6 +74,7 @@ def write_deck(job, settings, models, whole_models=False):
     lines += [
         f".include \"{cell.netlist.resolve()}\"",
         f".temp {number(corner.temp)}",
+        f".option gmin={number(settings.gmin)}",
         "",
         f"v_vpwr vpwr 0 {number(corner.vdd)}",
     ]

@@ -50,6 +50,7 @@ class Settings:
     settle_pct: float
     settle_tries: int
     max_steps: int
+    gmin: float
     capacitance_slew: float
 
     def load_index(self, drive):
@@ -91,6 +92,7 @@ def read_settings(path):
         settle_pct=need(bench, "settle_pct", path),
         settle_tries=need(bench, "settle_tries", path, int),
         max_steps=need(bench, "max_steps", path, int),
+        gmin=float(need(bench, "gmin", path)),
         capacitance_slew=need(bench, "capacitance_slew_ns", path) * 1e-9,
     )
     if settings.loads < 2 or settings.load_min <= 0:

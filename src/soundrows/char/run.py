@@ -4,6 +4,7 @@ import json
 import os
 import shutil
 import subprocess
+import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
@@ -44,20 +45,29 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def run_job(job, settings, models, folder, whole_models=False):
-    """Write JOB's deck in FOLDER, run ngspice there and read its figures"""
-    folder.mkdir(parents=True, exist_ok=True)
+def run_job(job, settings, models, folder, whole_models=False, started=None):
+    """Write JOB's deck in FOLDER, run ngspice there and read its figures
+
+    STARTED, if given, is called with the ngspice process as soon as it runs.
+    """
     deck = folder / "deck.sp"
     output = folder / "ngspice.out"
-    deck.write_text(write_deck(job, settings, models, whole_models))
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        deck.write_text(write_deck(job, settings, models, whole_models))
+        stream = open(output, "w")
+    except OSError as error:
+        raise CharError(f"{job.label}: can't write in {folder}: {error.strerror}") from None
 
     start = time.monotonic()
-    with open(output, "w") as stream:
+    with stream:
         try:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                        stderr=subprocess.STDOUT)
         except OSError as error:
             raise CharError(f"{job.label}: can't start ngspice: {error.strerror}") from None
+        if started:
+            started(process)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - start
@@ -83,6 +93,8 @@ class Characterisation:
         self.log = log
         self.outcomes = []
         self.chosen = {}
+        self.processes = []
+        self.lock = threading.Lock()
 
     # Jobs
 
@@ -127,6 +139,19 @@ class Characterisation:
 
     # Pool
 
+    def started(self, process):
+        with self.lock:
+            self.processes.append(process)
+
+    def stop(self, running):
+        """Cancel queued jobs and kill running ngspice processes, so that a failure ends the run at once"""
+        for future in running:
+            future.cancel()
+        with self.lock:
+            for process in self.processes:
+                if process.returncode is None:
+                    process.kill()
+
     def run(self):
         start_wall = time.monotonic()
         pending = sorted(self.first_jobs(), key=lambda job: -job.transients)
@@ -140,15 +165,15 @@ class Characterisation:
                     folder = self.work / job.corner.name / job.cell.name / job.name.replace(" ", "_")
                     if folder.exists():
                         shutil.rmtree(folder)
-                    running[pool.submit(run_job, job, self.settings, self.models, folder)] = job
+                    running[pool.submit(run_job, job, self.settings, self.models, folder,
+                                        started=self.started)] = job
                 done, _ = wait(running, return_when=FIRST_COMPLETED)
                 for future in done:
                     job = running.pop(future)
                     try:
                         outcome = future.result()
                     except CharError:
-                        for other in running:
-                            other.cancel()
+                        self.stop(running)
                         raise
                     finished += 1
                     self.outcomes.append(outcome)

@@ -8,6 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from soundrows.char import CharError
+from soundrows.char.logic import read_logic
 
 GENERATOR = "python -m soundrows.char.specify"
 CONDITION = re.compile(r"[\w!&|^() ]+")
@@ -44,7 +45,7 @@ def centre(group, table, where):
 
 
 def specify_lines(library, cell_name, path):
-    """Specify paths of one cell, or [] for a cell with no timing arc"""
+    """Specify paths of one cell, or None where the Liberty has no such cell"""
     cells = [cell for cell in library.get_groups("cell") if text(cell.args[0]) == cell_name]
     if not cells:
         return None
@@ -78,6 +79,8 @@ def write_model(source, library, library_path, out):
         raise CharError(f"{source}: can't read: {error.strerror}") from None
     name = source.stem
     lines = specify_lines(library, name, library_path)
+    if lines is None and read_logic(source).outputs:
+        raise CharError(f"{library_path}: no cell {name}, which has outputs")
     found = ENDMODULE.findall(model)
     if len(found) != 1:
         raise CharError(f"{source}: holds {len(found)} endmodule lines, not one")

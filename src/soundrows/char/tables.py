@@ -9,12 +9,14 @@ TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 
 
-def edge_figures(figures, vdd, load, output_rising):
+def edge_figures(figures, vdd, load, output_rising, key=""):
     """Delay, transition and internal energy of one transient, in seconds and joules
 
     The internal energy is what the supply gave, less the starting state's leakage over
     the run and, on a rising output, the load's C V^2.
     """
+    if figures["transition"] <= 0:
+        raise CharError(f"{key}: output transition of {figures['transition']:g} s")
     supplied = -vdd * figures["charge"]
     leakage = -vdd * figures["i0"] * figures["stop"]
     internal = supplied - leakage - (load * vdd * vdd if output_rising else 0.0)
@@ -37,7 +39,7 @@ def point_figures(results, group, state, points, vdd, loads):
                 raise CharError(f"{group.name}: no result for {key}")
             rising_input = edge == "r"
             rising = rising_input == (group.sense == "positive_unate")
-            values.update(edge_figures(results[key], vdd, loads[j], rising))
+            values.update(edge_figures(results[key], vdd, loads[j], rising, key))
         table[(i, j)] = values
     return table
 

@@ -19,4 +19,5 @@ stop_time_constants = 5
 settle_pct = 1
 settle_tries = 5
 max_steps = 1000000
+gmin = 1e-15
 capacitance_slew_ns = 0.1

@@ -11,7 +11,7 @@ sound-rows is sr16, a standard-cell library for SKY130 on a 16-track row (5.44 u
 | sr16_tie_1 | HI = 1, LO = 0 | 3 |
 | sr16_inv_2 | Y = !A | 3 |
 
-The arithmetic cells, the QA kit, the characteriser and the routed test block are not built yet. `signoff/pending` lists each of them.
+The arithmetic cells, the QA kit and the routed test block are not built yet. `signoff/pending` lists each of them.
 
 ## Building
 
@@ -22,17 +22,29 @@ make        # Python environment and every view of every cell, in build/
 make test   # the test stages, ending with signoff run signoff/sr16.toml
 ```
 
-`make` writes the netlists from the schematics (`build/sch/`), the Magic layouts and GDS (`build/mag/`, `build/gds/`) and the LEF abstracts (`build/lef/`). Only sources and small generated views are committed. After you change a layout, run `make update-views` and commit the new `lef/` files, because sign-off compares them with the rebuilt ones.
+`make` writes the netlists from the schematics (`build/sch/`), the Magic layouts and GDS (`build/mag/`, `build/gds/`), the LEF abstracts (`build/lef/`), the extracted netlists (`build/extracted/`, from `signoff extract`), the Liberty files (`build/lib/`) and the Verilog models (`build/verilog/`). Only sources and small generated views are committed. After you change a layout or a circuit, run `make update-views` and commit the new `lef/`, `lib/` and `verilog/` files, because sign-off compares them with the rebuilt ones.
 
 `make test` runs in stages and stops at the first failure. Each stage prints its wall and CPU time.
 
 | stage | what it runs |
 |---|---|
-| central | views of the central cells (tap, fill, tie and inverter) and the pytest tests |
+| views | views of the central cells (tap, fill, tie and inverter) and the extracted netlists of the cells with Liberty |
+| characterise | Liberty at the three corners and the Verilog models |
+| pytest | the pytest tests |
 | signoff | `signoff run signoff/sr16.toml`, every check on what was just built |
+
+## Characterisation
+
+`make characterise` runs `python -m soundrows.char` on the extracted netlists of sr16_tie_1 and sr16_inv_2 and writes `build/lib/sr16__tt_025C_1v80.lib`, `sr16__ss_100C_1v60.lib` and `sr16__ff_n40C_1v95.lib`. The corners are read from `signoff/sr16.limits.toml`, and the table grid and the bench settings from `tech/sr16_char.toml`. Tap and fill cells have no Liberty. The run prints each ngspice job as it ends and its wall and CPU time at the end, and keeps every deck and its output under `build/char/CORNER/CELL/`.
+
+The tables follow the kit's conventions: seven input slews by seven loads, delays at 50% of VDD, slews from 20% to 80%, a straight-ramp input, and ns, pF, pJ and nW. An arc whose sense depends on the other inputs gets one timing group for each sense, with a `when` condition. Each table holds the slowest side state that its `when` allows, and every side state is first run at the table's four corners and its centre to find the states to sweep. An input's capacitance is the charge it draws over its swing, the largest over the side states. Internal energy is what the supply gives beyond leakage, less the load's C V^2 on a rising output. The largest time step is the full input ramp over 50, at most 5 ps.
+
+Each ngspice process loads the models once, with one thread, and a pool runs as many processes as there are usable cores. A process loads only the continuous part of the kit's model section (parameters, FETs, diodes, bipolars, resistors and capacitors), which takes about 0.2 s instead of 8 s and gives the same figures, because the legacy discrete models that it leaves out define neither nfet_01v8 nor pfet_01v8. A cell that uses another device fails to load.
+
+`python -m soundrows.char.specify` writes each cell's Verilog model from its behavioural model in `cells/` with a specify block, taking each delay from the centre entry of the typical corner's table. `python -m soundrows.char.estimate` estimates the CPU time of the whole planned library from the last run's `build/char/summary.json` (see [doc/budget.md](doc/budget.md)).
 
 CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with an empty home folder and prints `signoff/pending`.
 
 ## Sign-off
 
-The project's sign-off is the installed `signoff` command, which the project needs but does not contain. It judges what `make` has built (DRC, LVS, extraction, abutment, LEF, originality, and later the models, the specification rows and the routed block). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and no release is made while that file holds a row. `signoff/sr16.limits.toml` is the specification's locked part and must stay equal to the shared lock (`signoff lock`).
+The project's sign-off is the installed `signoff` command, which the project needs but does not contain. It judges what `make` has built (DRC, LVS, extraction, abutment, LEF, originality, the Verilog and Liberty models against the transistors, and later the specification rows and the routed block). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and no release is made while that file holds a row. `signoff/sr16.limits.toml` is the specification's locked part and must stay equal to the shared lock (`signoff lock`).
