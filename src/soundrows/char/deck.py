@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from soundrows.char import CharError
+from soundrows.char import CharError, read_text
 from soundrows.char.plan import Edge, Leak
 
 MARK = "@@"
@@ -44,10 +44,7 @@ def model_lines(models, process, whole=False):
     models = Path(models)
     if whole:
         return [f".lib \"{models}\" {process}"]
-    try:
-        text = models.read_text()
-    except OSError as error:
-        raise CharError(f"{models}: can't read the model library: {error.strerror}") from None
+    text = read_text(models, "model library")
     match = re.search(rf"^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\s+{re.escape(process)}\s*$", text,
                       re.M | re.S)
     if not match:

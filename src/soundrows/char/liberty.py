@@ -170,22 +170,21 @@ def cell_lines(tables, settings):
 
 def group_lines(group_tables, cell, settings):
     group = group_tables.group
-    lines = ["            timing () {", f"                related_pin : \"{group.input}\";",
-             f"                timing_sense : {group.sense};", "                timing_type : combinational;"]
-    if group.when:
-        lines.append(f"                when : \"{group.when}\";")
-    for table in TIMING:
-        lines += table_lines(table, "delay_template", settings.slews, cell.loads,
-                             group_tables.timing[table], NS, 16)
-    lines.append("            }")
-
-    lines += ["            internal_power () {", f"                related_pin : \"{group.input}\";"]
-    if group.when:
-        lines.append(f"                when : \"{group.when}\";")
-    for table in POWER:
-        lines += table_lines(table, "energy_template", settings.slews, cell.loads,
-                             group_tables.power[table], PJ, 16)
-    lines.append("            }")
+    timing = [f"timing_sense : {group.sense};", "timing_type : combinational;"]
+    blocks = (
+        ("timing", timing, TIMING, "delay_template", group_tables.timing, NS),
+        ("internal_power", [], POWER, "energy_template", group_tables.power, PJ),
+    )
+    lines = []
+    for kind, attributes, tables, template, entries, scale in blocks:
+        head = [f"related_pin : \"{group.input}\";"] + attributes
+        if group.when:
+            head.append(f"when : \"{group.when}\";")
+        lines.append(f"            {kind} () {{")
+        lines += [f"                {line}" for line in head]
+        for table in tables:
+            lines += table_lines(table, template, settings.slews, cell.loads, entries[table], scale, 16)
+        lines.append("            }")
     return lines
 
 

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from soundrows.char import CharError
+from soundrows.char import CharError, read_text
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -221,10 +221,7 @@ class Logic:
 def read_logic(path):
     """Inputs and output functions of the one module in a behavioural model"""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CharError(f"{path}: can't read the model: {error.strerror}") from None
+    text = read_text(path, "model")
 
     text = BLOCK_COMMENT.sub("", LINE_COMMENT.sub("", text))
     modules = MODULE.findall(POWER_BLOCK.sub("", text))

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from soundrows.char import CharError
+from soundrows.char import CharError, read_text
 from soundrows.char.logic import SUPPLIES, read_logic
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
@@ -141,10 +141,7 @@ class Cell:
 
 def read_ports(netlist, name):
     netlist = Path(netlist)
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise CharError(f"{netlist}: can't read the extracted netlist: {error.strerror}") from None
+    text = read_text(netlist, "extracted netlist")
     for subckt, ports in SUBCKT.findall(text):
         if subckt == name:
             if not re.search(r"^\.ends\b", text, re.I | re.M):
@@ -155,10 +152,7 @@ def read_ports(netlist, name):
 
 def read_area(lef):
     lef = Path(lef)
-    try:
-        sizes = LEF_SIZE.findall(lef.read_text())
-    except OSError as error:
-        raise CharError(f"{lef}: can't read: {error.strerror}") from None
+    sizes = LEF_SIZE.findall(read_text(lef, "LEF"))
     if len(sizes) != 1:
         raise CharError(f"{lef}: holds {len(sizes)} SIZE statements, not one")
     width, height = (float(value) for value in sizes[0])

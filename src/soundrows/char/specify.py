@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from soundrows.char import CharError
+from soundrows.char import CharError, read_text
 from soundrows.char.logic import read_logic
 
 GENERATOR = "python -m soundrows.char.specify"
@@ -22,10 +22,7 @@ def text(value):
 
 def read_library(path):
     path = Path(path)
-    try:
-        source = path.read_text()
-    except OSError as error:
-        raise CharError(f"{path}: can't read: {error.strerror}") from None
+    source = read_text(path, "Liberty")
     try:
         return parse_liberty(source)
     except Exception as error:  # the parser raises bare exceptions on bad input
@@ -73,10 +70,7 @@ def specify_lines(library, cell_name, path):
 
 def write_model(source, library, library_path, out):
     source = Path(source)
-    try:
-        model = source.read_text()
-    except OSError as error:
-        raise CharError(f"{source}: can't read: {error.strerror}") from None
+    model = read_text(source, "model")
     name = source.stem
     lines = specify_lines(library, name, library_path)
     if lines is None and read_logic(source).outputs:
