@@ -123,8 +123,8 @@ finding is missing, a cell is empty, or a named row or test does not exist.
        table points and the slowest swept in full, and a time step bounded by the slew,
        each with a test. A process loads only the continuous part of the kit's model
        section, which gives the same figures in 0.2 s instead of 8 s. The library is
-       still estimated at 290 to 980 CPU-minutes, almost all of it in transients, so the
-       share is not met.
+       still estimated at 309 to 1,040 CPU-minutes, almost all of it in transients, so
+       the share is not met.
      - ``tests/test_char.py::test_screen_sweeps_only_chosen_states``,
        ``tests/test_char.py::test_table_point_agrees_with_a_1ps_step``,
        ``tests/test_char.py::test_subset_of_the_model_section_gives_the_same_figures``,

@@ -4,33 +4,60 @@ CI must end within 60 minutes on the machine it runs on, which has 8 cores now a
 
 ## Measured run times
 
-Every figure below was taken on commit 5aff810, in a clean clone with `build/` removed and the Python environment already installed, on this 8-core machine. The 2-core figures were taken on the same machine under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its child processes. The install figure is from `bash .ci/run` in a fresh clone of the same commit.
+Every figure in this table was taken on commit a9f9032, in a clone with the Python environment installed and `build/` removed, on this 8-core machine and on the same machine under `taskset -c 0,1`. CPU time is user plus system time of the stage and all its child processes, as `soundrows.stage` prints it.
 
 | command | stage | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores |
 |---|---|---|---|---|---|
-| `make test` | central (views of six cells, pytest) | 4.0 s | 8.7 s | 5.4 s | 7.9 s |
-| `make test` | signoff (`signoff run signoff/sr16.toml`) | 7.8 s | 19.7 s | 8.3 s | 14.8 s |
-| `make test` | whole | 12.0 s | 28.5 s | 13.8 s | 22.7 s |
-| `signoff run signoff/sr16.toml` | alone | 6.6 s | 18.1 s | 9.9 s | 18.3 s |
-| `bash .ci/run` | install (empty home, fresh venv) | 26.4 s | 25.6 s | not measured | not measured |
+| `make test` | views (six cells, two extractions) | 3.8 s | 13.7 s | 6.8 s | 13.0 s |
+| `make test` | characterise (two cells, three corners) | 8.0 s | 22.5 s | 14.6 s | 22.7 s |
+| `make test` | pytest (101 tests) | 24.1 s | 27.2 s | 22.8 s | 25.1 s |
+| `make test` | signoff (`signoff run signoff/sr16.toml`) | 13.5 s | 38.4 s | 20.9 s | 37.7 s |
+| `make test` | whole, by bash's `time` | 49.7 s | 102.1 s | 65.4 s | 98.9 s |
 
-The stage figures come from `soundrows.stage`. As a second measurement, bash's `time` over the whole `make test` gave 12.0 s wall and 28.5 s CPU on 8 cores, against 11.8 s and 28.4 s for the two stages added up, and 13.8 s and 22.7 s on 2 cores, against 13.7 s and 22.7 s.
+The install stage of `bash .ci/run` took 26.4 s wall and 25.6 s CPU with an empty home on commit 5aff810, and was not measured again.
 
-The sign-off run on these six cells holds the drawn group, logic and rebuilt. Liberty, arcs, routed and the specification rows have nothing to simulate yet, so the figure says nothing about the final run.
+The sign-off run now holds the drawn group, logic, Liberty, arcs and rebuilt for six cells. The routed block and the specification rows have nothing to simulate yet, so the figure still says little about the final run.
+
+## Characterisation
+
+`make characterise` was run three times on 8 cores and three times under `taskset -c 0,1` on commit a9f9032, each time after removing `build/lib`, `build/char` and `build/verilog` with the extracted netlists in place. It writes sr16_tie_1 and sr16_inv_2 at the three corners and the six Verilog models, in 9 ngspice processes with 300 transients and 9 operating points.
+
+| | wall | CPU | CPU of the ngspice runs alone |
+|---|---|---|---|
+| 8 cores | 8.1 to 8.4 s | 21.6 to 23.2 s | 19.3 to 20.7 s |
+| 2 cores | 13.6 to 14.8 s | 21.0 to 22.7 s | 19.4 to 21.0 s |
+
+That is 0.4 CPU-minutes for the two cells. Each process loads only the continuous part of the kit's model section, which took 0.2 CPU-s a process in these runs (the sr16_tie_1 runs, which hold one operating point each). A load of the whole section took 7.8 to 8.2 CPU-s in three runs of `make model-load` on commit d51e77c, on 8 cores. One transient of sr16_inv_2 costs 61 CPU-ms on average over its 7 by 7 table, and most of that goes to the smallest slews at the largest loads, where the step is bounded by the input ramp (ramp over 50) for the whole of a long output edge.
+
+`python -m soundrows.char.estimate --summary build/char/summary.json`, on the summary of the last 2-core run above, estimates the whole planned library from these figures. It counts each cell's runs and transients from its function, from one swept state a timing group to every state swept, and scales the transient cost with the transistor count. The scale comes from 32 identical transients on sr16_inv_2's extracted netlist and on the kit's fa_1 netlist (28 transistors), which took about 9 times as long on fa_1. That pair of decks was written by hand for this measurement with the characteriser's model header, run once each while commit 33a1b41 was being written, and is not committed. The transistor counts of the cells not drawn yet are planning figures.
+
+| cell | transistors | ngspice runs | transients | CPU-minutes, 3 corners |
+|---|---|---|---|---|
+| sr16_tie_1, sr16_inv_2 | 2, 2 | 3 | 100 | 0.3 |
+| sr16_and2_1 | 9 | 3 | 204 | 2.0 |
+| sr16_ha_1 | 20 | 7 | 596 | 12 |
+| sr16_fagdi_1 | 20 | 10 to 19 | 1,086 to 1,968 | 22 to 40 |
+| sr16_fa_1 | 28 | 10 to 19 | 1,086 to 1,968 | 30 to 55 |
+| sr16_fa_4 | 40 | 10 to 19 | 1,086 to 1,968 | 43 to 77 |
+| sr16_inv_8, sr16_buf_4 | 8, 6 | 4 | 200 | 1.6 |
+| sr16_cmpr42_1 | 56 | 22 to 145 | 3,658 to 15,712 | 198 to 853 |
+| library | | | | 309 to 1,040 |
+
+The library therefore needs 13 to 43 times the 24 CPU-minutes of its share, and sr16_cmpr42_1 alone two thirds of it or more. The model load is no longer the cost: the transients are. Two measurements bear on what could close the gap, and neither is applied. A time step bounded by the output's own edge as well as by the input ramp took 1.19 CPU-s in place of 2.70 for the 49 rising-input points of sr16_inv_2 at tt, with every delay and slew within 1% or 0.5 ps of a 0.2 ps step. That was a one-off experiment with the output edge taken from the 0.2 ps reference run, run once each while commit 33a1b41 was being written, and its script is not committed. The sweep of every side state of sr16_cmpr42_1 is the other large term.
 
 ## Budget
 
-The specification's swing rows need 400 mismatch samples in signoff's run, each in its own ngspice process with its own model load. One load of the kit's combined models with one thread was timed with `make model-load` (three runs of `benches/model_load.sp`, one nfet at ss), whose target is in commit 0704cdd. It took 4.1 to 5.7 CPU-seconds on 8 cores and 3.8 to 5.2 under `taskset -c 0,1`. The reserve below takes 7 CPU-seconds a sample, which leaves about 2 s for the transient through every vector, and adds estimates for the other checks. Only the drawn checks have been measured so far.
+The specification's swing rows need 400 mismatch samples in signoff's run, each in its own ngspice process with its own load of the whole model section. The reserve below takes 7 CPU-seconds a sample, from a load of 4.1 to 5.7 CPU-seconds timed on commit 0704cdd. The load measured 7.8 to 8.2 CPU-seconds on commit d51e77c, 0.8 to 1.2 CPU-seconds over the whole reserve of a sample, so the 400 samples are 5 to 8 CPU-minutes over their row before any transient runs.
 
 | stage | CPU-minutes | wall on 2 cores | basis |
 |---|---|---|---|
 | install | 1 | 3 | measured 0.4 minutes with an empty home |
-| views of every cell | 2 | 2 | measured under 0.15 CPU-minutes for six cells with their tests |
-| characterisation, 3 corners | 24 | 12 | what remains after the other shares, not measured |
+| views of every cell | 2 | 2 | measured 0.23 CPU-minutes for six cells and two extractions |
+| characterisation, 3 corners | 24 | 12 | measured 0.4 CPU-minutes for two cells, estimated 309 to 1,040 for the library |
 | block flow | 10 | 5 | architecture's share, not measured |
-| QA kit and pytest | 8 | 4 | architecture's share, not measured |
-| signoff run: 400 swing samples | 47 | 23 | 400 x 7 CPU-seconds, from the measured model load |
-| signoff run: logic, arcs, drawn, routed, faults | 18 | 10 | estimate, with the drawn group of six cells measured at 0.3 CPU-minutes |
+| QA kit and pytest | 8 | 4 | architecture's share, pytest measured 0.45 CPU-minutes |
+| signoff run: 400 swing samples | 47 | 23 | 400 x 7 CPU-seconds, below the model load measured since |
+| signoff run: logic, arcs, drawn, routed, faults | 18 | 10 | estimate, with six cells measured at 0.64 CPU-minutes |
 | total | 110 | 59 | |
 
-The total leaves one minute of margin on 2 cores. The characterisation share is what the other shares leave, not a measurement, and DR-10 put the library's characterisation at about 3.5 CPU-hours when every deck loads the models again. The budget is therefore not met until the characteriser and the swing benches have been measured, and it stays open as `brief:budget:2-cores`.
+The budget is not met. Characterisation of the planned library alone is estimated at 309 to 1,040 CPU-minutes against its 24, and the swing samples need more than their 47. The gap stays open as `brief:budget:2-cores`.
