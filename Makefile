@@ -75,21 +75,21 @@ build/extracted/%.spice: build/gds/%.gds build/sch/%.spice signoff/sr16.toml
 	test -s $@
 
 # Liberty at every corner, then models with specify delays from the typical corner
-MODELS := $(foreach c,$(CELLS),build/verilog/$(c).v)
+VERILOG_MODELS := $(foreach c,$(CELLS),build/verilog/$(c).v)
 
-characterise: $(LIBS) $(MODELS)
+characterise: $(LIBS) $(VERILOG_MODELS)
 
 $(LIBS) &: $(foreach c,$(LIB_CELLS),build/extracted/$(c).spice cells/$(c)/$(c).v lef/$(c).lef) $(CHAR_SOURCES)
 	$(VENV_PYTHON) -m soundrows.char $(LIB_CELLS)
 
-$(MODELS) &: $(foreach c,$(CELLS),cells/$(c)/$(c).v) build/lib/sr16__tt_025C_1v80.lib src/soundrows/char/specify.py
+$(VERILOG_MODELS) &: $(foreach c,$(CELLS),cells/$(c)/$(c).v) build/lib/sr16__tt_025C_1v80.lib src/soundrows/char/specify.py
 	$(VENV_PYTHON) -m soundrows.char.specify --lib build/lib/sr16__tt_025C_1v80.lib $(CELLS)
 
 # Copy rebuilt views over the committed ones, after a layout or circuit change
 update-views: views characterise
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
 	cp $(LIBS) lib/
-	cp $(MODELS) verilog/
+	cp $(VERILOG_MODELS) verilog/
 
 # Test stages, each stopping make test at its first failure
 test: venv
