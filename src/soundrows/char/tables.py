@@ -57,13 +57,9 @@ def slowest_states(screen):
     chosen = []
     for point in points:
         for table in TIMING:
-            best = None
-            for state in states:
-                value = screen[state][point][table]
-                if best is None or value > best[1]:
-                    best = (state, value)
-            if best[0] not in chosen:
-                chosen.append(best[0])
+            state, _ = largest({state: screen[state][point][table] for state in states})
+            if state not in chosen:
+                chosen.append(state)
     return [state for state in states if state in chosen]
 
 
