@@ -13,6 +13,7 @@ VENV_PYTHON := $(VENV)/bin/python
 STAGE := $(VENV_PYTHON) -m soundrows.stage
 JOBS ?= $(shell nproc)
 
+FLOW_HOME ?= /opt/orfs/flow
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
@@ -28,8 +29,8 @@ CHAR_SOURCES := $(wildcard src/soundrows/char/*.py) tech/sr16_char.toml signoff/
 
 view_files = $(foreach c,$(1),build/sch/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all venv views views-central characterise update-views test stage-views stage-signoff signoff \
-	model-load clean
+.PHONY: all venv views views-central characterise block update-views test stage-views stage-signoff \
+	signoff model-load clean
 
 all: venv views characterise
 
@@ -85,6 +86,28 @@ $(LIBS) &: $(foreach c,$(LIB_CELLS),build/extracted/$(c).spice cells/$(c)/$(c).v
 $(VERILOG_MODELS) &: $(foreach c,$(CELLS),cells/$(c)/$(c).v) build/lib/sr16__tt_025C_1v80.lib src/soundrows/char/specify.py
 	$(VENV_PYTHON) -m soundrows.char.specify --lib build/lib/sr16__tt_025C_1v80.lib $(CELLS)
 
+# Routed test block through ORFS on the sr16 platform, timed at every corner
+BLOCK := rowtest
+BLOCK_WORK := build/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sr16/$(BLOCK)/base
+ORFS := $(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/designs/$(BLOCK)/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
+BLOCK_STEPS := ^(Running|\[ERROR)
+BLOCK_TABLE := /^Log /{table = $$0 "\n"; keep = 1; next} keep && /^Total/{printf "%s%s\n", table, $$0; keep = 0} \
+	keep && /^[0-9]_[0-9a-z_]+ +[0-9]/{table = table $$0 "\n"; next} {keep = 0}
+
+block: $(call view_files,$(CELLS)) $(LIBS)
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	@echo "block $(BLOCK): ORFS on $(JOBS) cores, log in $(BLOCK_WORK)/flow.log"
+	@$(ORFS) finish 2>&1 | tee $(BLOCK_WORK)/flow.log | grep --line-buffered -E '$(BLOCK_STEPS)' \
+		|| { tail -n 30 $(BLOCK_WORK)/flow.log; exit 1; }
+	@awk '$(BLOCK_TABLE)' $(BLOCK_WORK)/flow.log
+	@echo "block $(BLOCK): timing at $(CORNERS)"
+	@BLOCK_NAME=$(BLOCK) BLOCK_NETLIST=$(BLOCK_RESULTS)/6_final.v BLOCK_SDC=$(BLOCK_RESULTS)/6_final.sdc \
+		BLOCK_SPEF=$(BLOCK_RESULTS)/6_final.spef BLOCK_LIBS="$(LIBS)" \
+		sta -no_init -no_splash -exit flow/scripts/corners.tcl | tee $(BLOCK_WORK)/timing.txt
+
 # Copy rebuilt views over the committed ones, after a layout or circuit change
 update-views: views characterise
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
@@ -96,6 +119,7 @@ test: venv
 	$(STAGE) views -- $(MAKE) --no-print-directory stage-views
 	$(STAGE) characterise -- $(MAKE) --no-print-directory characterise
 	$(STAGE) pytest -- $(VENV_PYTHON) -m pytest tests
+	$(STAGE) block -- $(MAKE) --no-print-directory block
 	$(STAGE) signoff -- $(MAKE) --no-print-directory stage-signoff
 
 stage-views:

@@ -1,0 +1,7 @@
+# Row test block: a combinational block between registers outside it
+
+create_clock -name virtual_clock -period 5.0
+set_input_delay 1.0 -clock virtual_clock [all_inputs]
+set_output_delay 1.0 -clock virtual_clock [all_outputs]
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [all_outputs]
