@@ -41,8 +41,11 @@ finding is missing, a cell is empty, or a named row or test does not exist.
      - medium
      - Budgets are kept in CPU-minutes with 2 cores as the design case. Every
        ``make test`` stage prints its wall and CPU time, and the figures are measured on
-       8 cores and under ``taskset -c 0,1`` in ``doc/budget.md``. The whole library is not
-       budgeted from measurements yet.
+       8 cores and under ``taskset -c 0,1`` in ``doc/budget.md``. The routed row test
+       block (``make block`` on commit 2b0e491) took 47 to 52 s of wall time and 50 to
+       56 CPU-s on 8 cores, and 51 to 54 s and 52 to 54 CPU-s under ``taskset -c 0,1``,
+       against a share of 10 CPU-minutes. The whole library is not budgeted from
+       measurements yet.
      - ``tests/test_stage.py::test_passing_stage_reports_wall_and_cpu``, the runs named in
        ``doc/budget.md``, ``brief:budget:2-cores``
    * - DR-3
@@ -50,10 +53,11 @@ finding is missing, a cell is empty, or a named row or test does not exist.
        central cell shows only after all the work on later cells.
      - low
      - ``make test`` runs in stages, each a separate recipe line that stops the run with
-       the stage's exit code, central cells first. Stages 2 (block) and 3 (other cells
-       and the QA kit) do not exist yet.
+       the stage's exit code, central cells first. The routed block (``make block``)
+       follows the views, characterisation and tests of the central cells and comes before
+       signoff. Stage 3 (other cells and the QA kit) does not exist yet.
      - ``tests/test_stage.py::test_failing_command_keeps_its_exit_code``,
-       ``brief:stage:block``, ``brief:stage:other-cells``
+       ``brief:stage:other-cells``
    * - DR-4
      - If FA2 of sr16_cmpr42_1 takes X4 and CIN on inputs that are symmetric in the
        circuit, a layout with the two swapped has the same graph and arcs, so LVS matches
@@ -150,10 +154,12 @@ finding is missing, a cell is empty, or a named row or test does not exist.
      - The 2-core case is three to four times over the 60 minutes.
      - medium
      - As DR-2, with every KLayout run on one thread, flow core counts from ``nproc`` and
-       each CI stage printing its CPU time. The KLayout runs so far are signoff's own, and
-       the flow does not exist yet.
+       each CI stage printing its CPU time. ``make block`` gives ORFS ``NUM_CORES`` from
+       ``nproc``, and its one KLayout run (the GDS merge) has one thread. The block took
+       50 to 56 CPU-s on 8 cores and 52 to 54 CPU-s on 2, so its wall time hardly
+       changes with the core count.
      - ``tests/test_stage.py::test_passing_stage_reports_wall_and_cpu``, the runs named
-       in ``doc/budget.md``, ``brief:block:platform``, ``brief:budget:2-cores``
+       in ``doc/budget.md``, ``brief:budget:2-cores``
    * - DR-14
      - A sizing study run one sample a process costs about 10 CPU-hours, and a fault that
        rebuilds the whole project in its copy costs about 20 minutes, and neither had a

@@ -11,11 +11,11 @@ sound-rows is sr16, a standard-cell library for SKY130 on a 16-track row (5.44 u
 | sr16_tie_1 | HI = 1, LO = 0 | 3 |
 | sr16_inv_2 | Y = !A | 3 |
 
-The arithmetic cells, the QA kit and the routed test block are not built yet. `signoff/pending` lists each of them.
+The arithmetic cells and the QA kit are not built yet. `signoff/pending` lists each of them.
 
 ## Building
 
-You need a machine with the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Magic 8.3, xschem 3.4, Netgen, ngspice 45, KLayout, Python 3.11 and the sign-off tool `signoff` on the PATH. Two commands do everything:
+You need a machine with the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Magic 8.3, xschem 3.4, Netgen, ngspice 45, KLayout, Yosys, OpenROAD and OpenSTA (`sta`), OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 and the sign-off tool `signoff` on the PATH. Two commands do everything:
 
 ```
 make        # Python environment and every view of every cell, in build/
@@ -31,6 +31,7 @@ make test   # the test stages, ending with signoff run signoff/sr16.toml
 | views | views of the central cells (tap, fill, tie and inverter) and the extracted netlists of the cells with Liberty |
 | characterise | Liberty at the three corners and the Verilog models |
 | pytest | the pytest tests |
+| block | `make block`, the routed test block and its timing at the three corners |
 | signoff | `signoff run signoff/sr16.toml`, every check on what was just built |
 
 ## Characterisation
@@ -45,6 +46,10 @@ Each ngspice process loads the models once, with one thread, and a pool runs as 
 
 CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with an empty home folder and prints `signoff/pending`.
 
+## Routed test block
+
+`make block` places and routes the test block `flow/designs/rowtest` with OpenROAD-flow-scripts through the project's platform `flow/platforms/sr16`, on as many cores as `nproc` reports, and then times it at the three Liberty corners with OpenSTA. The block holds every row cell in five rows, and signoff's `routed` check runs DRC and LVS on its GDS. [doc/block.md](doc/block.md) describes the platform, the block and the timing report.
+
 ## Sign-off
 
-The project's sign-off is the installed `signoff` command, which the project needs but does not contain. It judges what `make` has built (DRC, LVS, extraction, abutment, LEF, originality, the Verilog and Liberty models against the transistors, and later the specification rows and the routed block). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and no release is made while that file holds a row. `signoff/sr16.limits.toml` is the specification's locked part and must stay equal to the shared lock (`signoff lock`).
+The project's sign-off is the installed `signoff` command, which the project needs but does not contain. It judges what `make` has built (DRC, LVS, extraction, abutment, LEF, originality, the Verilog and Liberty models against the transistors, the routed block, and later the specification rows). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and no release is made while that file holds a row. `signoff/sr16.limits.toml` is the specification's locked part and must stay equal to the shared lock (`signoff lock`).

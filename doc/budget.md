@@ -45,6 +45,17 @@ That is 0.4 CPU-minutes for the two cells. Each process loads only the continuou
 
 The library therefore needs 13 to 43 times the 24 CPU-minutes of its share, and sr16_cmpr42_1 alone two thirds of it or more. The model load is no longer the cost: the transients are. Two measurements bear on what could close the gap, and neither is applied. A time step bounded by the output's own edge as well as by the input ramp took 1.19 CPU-s in place of 2.70 for the 49 rising-input points of sr16_inv_2 at tt, with every delay and slew within 1% or 0.5 ps of a 0.2 ps step. That was a one-off experiment with the output edge taken from the 0.2 ps reference run, run once each while commit 33a1b41 was being written, and its script is not committed. The sweep of every side state of sr16_cmpr42_1 is the other large term.
 
+## Routed block
+
+`make block` was run three times on 8 cores and three times under `taskset -c 0,1` on commit 2b0e491, in a clone with the views and the Liberty files built, timed by `/usr/bin/time`. Each run removes `build/flow`, runs ORFS to `finish` on the row test block (169 instances in five rows, taps and fill included, on as many cores as `nproc` reports) and times it at the three corners.
+
+| | wall | CPU |
+|---|---|---|
+| 8 cores | 46.9 to 52.2 s | 50.3 to 55.6 s |
+| 2 cores | 50.7 to 53.8 s | 52.1 to 54.3 s |
+
+That is 0.9 CPU-minutes against the block's share of 10. The flow runs one step after another, and ORFS's own table gives 7 to 10 s of step time in each run. The rest is the start of OpenROAD, Yosys and KLayout for every step and the ORFS makefile's own set-up, so a second core saves almost nothing on a block this small.
+
 ## Budget
 
 The specification's swing rows need 400 mismatch samples in signoff's run, each in its own ngspice process with its own load of the whole model section. The reserve below takes 7 CPU-seconds a sample, from a load of 4.1 to 5.7 CPU-seconds timed on commit 0704cdd. The load measured 7.8 to 8.2 CPU-seconds on commit d51e77c, 0.8 to 1.2 CPU-seconds over the whole reserve of a sample, so the 400 samples are 5 to 8 CPU-minutes over their row before any transient runs.
@@ -54,7 +65,7 @@ The specification's swing rows need 400 mismatch samples in signoff's run, each 
 | install | 1 | 3 | measured 0.4 minutes with an empty home |
 | views of every cell | 2 | 2 | measured 0.23 CPU-minutes for six cells and two extractions |
 | characterisation, 3 corners | 24 | 12 | measured 0.4 CPU-minutes for two cells, estimated 309 to 1,040 for the library |
-| block flow | 10 | 5 | architecture's share, not measured |
+| block flow | 10 | 5 | measured 0.9 CPU-minutes for the row test block |
 | QA kit and pytest | 8 | 4 | architecture's share, pytest measured 0.45 CPU-minutes |
 | signoff run: 400 swing samples | 47 | 23 | 400 x 7 CPU-seconds, below the model load measured since |
 | signoff run: logic, arcs, drawn, routed, faults | 18 | 10 | estimate, with six cells measured at 0.64 CPU-minutes |
