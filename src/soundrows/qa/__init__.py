@@ -1,0 +1,1 @@
+"""QA kit: is a cell library fit to place"""

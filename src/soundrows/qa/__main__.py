@@ -1,0 +1,7 @@
+"""sound-rows qa as a module"""
+
+import sys
+
+from .run import main
+
+sys.exit(main())

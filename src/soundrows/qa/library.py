@@ -1,0 +1,290 @@
+"""Library reader: LEF macros and their flattened GDS cells"""
+
+import os
+import re
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+import sc_leflib
+
+from .errors import InputError
+
+STATEMENT = re.compile(r"^[ \t]*(MACRO|END|SITE|CLASS|ORIGIN|PIN|OBS)\b[ \t]*([^;\n]*)", re.MULTILINE)
+
+
+@dataclass
+class Pin:
+    name: str
+    use: str
+    direction: str
+    shapes: dict  # LEF layer name to a list of polygons, each a list of (x, y) in um
+
+
+@dataclass
+class Macro:
+    name: str
+    lef: Path
+    width: float
+    height: float
+    site: str | None
+    cell_class: str | None
+    pins: dict
+    obstructions: dict  # LEF layer name to polygons
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    x: int
+    y: int
+
+
+@dataclass
+class Cell:
+    """One macro with its GDS cell, flattened, in database units"""
+
+    macro: Macro
+    gds: Path
+    layout: kdb.Layout
+    cell: kdb.Cell
+    regions: dict = field(default_factory=dict)
+
+    @property
+    def name(self):
+        return self.macro.name
+
+    @property
+    def dbu(self):
+        return self.layout.dbu
+
+    def units(self, microns):
+        """Return MICRONS in whole database units"""
+        return round(microns / self.dbu)
+
+    def region(self, number):
+        """Return the merged shapes of GDS layer NUMBER, flattened from every depth"""
+        if number not in self.regions:
+            index = self.layout.find_layer(*number)
+            region = kdb.Region()
+            if index is not None:
+                region = kdb.Region(self.cell.begin_shapes_rec(index))
+            self.regions[number] = region.merged()
+        return self.regions[number]
+
+    def labels(self, layers):
+        """Return the text labels of the cell's own level on LAYERS, a dict of layer name to GDS number
+
+        Labels inside subcells name the subcells' own nets, not the cell's pins.
+        """
+        found = []
+        for name, number in layers.items():
+            index = self.layout.find_layer(*number)
+            if index is None:
+                continue
+            for shape in self.cell.shapes(index).each():
+                if shape.is_text():
+                    found.append(Label(shape.text.string, name, shape.text.x, shape.text.y))
+        return found
+
+    def lef_region(self, polygons):
+        """Return LEF polygons in um as a merged region in this cell's units"""
+        region = kdb.Region()
+        for points in polygons:
+            region.insert(kdb.Polygon([kdb.Point(self.units(x), self.units(y)) for x, y in points]))
+        return region.merged()
+
+
+@dataclass
+class Library:
+    macros: dict
+    cells: dict
+    not_in_lef: list
+    sites: dict
+
+
+def parse_lef(path):
+    """Parse one LEF file with sc_leflib, keeping the parser's own message on failure"""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: cannot read ({error})") from None
+
+    # Catch what the C parser prints, so that the message can name the cause
+    with tempfile.TemporaryFile(mode="w+") as captured:
+        saved = [os.dup(1), os.dup(2)]
+        try:
+            os.dup2(captured.fileno(), 1)
+            os.dup2(captured.fileno(), 2)
+            data = sc_leflib.parse(str(path))
+        finally:
+            os.dup2(saved[0], 1)
+            os.dup2(saved[1], 2)
+            for descriptor in saved:
+                os.close(descriptor)
+        captured.seek(0)
+        messages = captured.read()
+    if data is None:
+        cause = " ".join(line.strip() for line in messages.splitlines() if "ERROR" in line) or "parse failed"
+        raise InputError(f"{path}: cannot parse LEF: {cause}")
+    return text, data
+
+
+def macro_statements(text):
+    """Read each macro's SITE, CLASS and ORIGIN, which sc_leflib does not return"""
+    statements = {}
+    macro = None
+    block = None
+    for match in STATEMENT.finditer(text):
+        word, rest = match.group(1), match.group(2).split()
+        if word == "MACRO" and rest:
+            macro, block = rest[0], None
+            statements[macro] = {}
+        elif macro is None:
+            continue
+
+        # skip what PIN and OBS blocks hold, PORT and its END included
+        elif word == "PIN":
+            block = rest[:1] or [""]
+        elif word == "OBS":
+            block = []
+        elif word == "END":
+            if block is not None:
+                if rest == block or (block == [] and not rest):
+                    block = None
+            elif rest == [macro]:
+                macro = None
+        elif block is None and rest:
+            statements[macro][word] = rest
+    return statements
+
+
+def polygons(layer_geometries, path, owner):
+    """Collect the shapes of LEF layer geometries as polygons in um, keyed by layer"""
+    shapes = {}
+    for geometry in layer_geometries:
+        layer = geometry.get("layer")
+        if layer is None:
+            raise InputError(f"{path}: {owner} has a via or geometry with no layer, which the kit does not read")
+        for shape in geometry.get("shapes", []):
+            if "iterate" in shape:
+                raise InputError(f"{path}: {owner} has an iterated shape on {layer}, which the kit does not read")
+            if "rect" in shape:
+                x1, y1, x2, y2 = shape["rect"]
+                x1, x2 = sorted((x1, x2))
+                y1, y2 = sorted((y1, y2))
+                points = [(x1, y1), (x1, y2), (x2, y2), (x2, y1)]
+            elif "polygon" in shape:
+                points = [tuple(point) for point in shape["polygon"]]
+            else:
+                kind = ", ".join(key for key in shape if key != "mask")
+                raise InputError(f"{path}: {owner} has a {kind} shape on {layer}, which the kit does not read")
+            shapes.setdefault(layer, []).append(points)
+        if "via" in geometry:
+            raise InputError(f"{path}: {owner} places a via on {layer}, which the kit does not read")
+    return shapes
+
+
+def shifted(shapes, origin):
+    dx, dy = origin
+    return {layer: [[(x + dx, y + dy) for x, y in points] for points in items] for layer, items in shapes.items()}
+
+
+def read_macros(path):
+    """Read the macros of one LEF file"""
+    text, data = parse_lef(path)
+    statements = macro_statements(text)
+    macros = {}
+    for name, body in data.get("macros", {}).items():
+        extra = statements.get(name, {})
+        origin = (0.0, 0.0)
+        if "ORIGIN" in extra:
+            try:
+                origin = tuple(float(v) for v in extra["ORIGIN"][:2])
+            except ValueError:
+                raise InputError(f"{path}: macro {name} has ORIGIN {' '.join(extra['ORIGIN'])}") from None
+
+        pins = {}
+        for pin_name, pin in body.get("pins", {}).items():
+            shapes = {}
+            for port in pin.get("ports", []):
+                for layer, items in polygons(port.get("layer_geometries", []), path, f"pin {name}/{pin_name}").items():
+                    shapes.setdefault(layer, []).extend(items)
+            pins[pin_name] = Pin(pin_name, pin.get("use", "SIGNAL"), pin.get("direction", ""), shifted(shapes, origin))
+
+        obstructions = {}
+        for group in body.get("obs", []):
+            for layer, items in polygons(group, path, f"OBS of {name}").items():
+                obstructions.setdefault(layer, []).extend(items)
+
+        size = body.get("size")
+        if not size:
+            raise InputError(f"{path}: macro {name} has no SIZE")
+        site = extra.get("SITE", [None])[0]
+        cell_class = " ".join(extra["CLASS"]) if "CLASS" in extra else None
+        macros[name] = Macro(
+            name, Path(path), size["width"], size["height"], site, cell_class, pins, shifted(obstructions, origin)
+        )
+    return macros, data.get("sites", {})
+
+
+def read_gds(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"{path}: cannot read GDS: {str(error).splitlines()[0]}") from None
+    if layout.cells() == 0:
+        raise InputError(f"{path}: GDS holds no cell")
+    return layout
+
+
+def read_library(template, names=None):
+    """Read the template's LEF and GDS files and pair each macro with its GDS cell"""
+    macros = {}
+    sites = {}
+    for path in template.lef_files:
+        found, defined = read_macros(path)
+        sites.update(defined)
+        for name, macro in found.items():
+            if name in macros:
+                raise InputError(f"{path}: macro {name} is also in {macros[name].lef}")
+            macros[name] = macro
+
+    layouts = []
+    where = {}
+    for path in template.gds_files:
+        layout = read_gds(path)
+        layouts.append((path, layout))
+        for cell in layout.each_cell():
+            where.setdefault(cell.name, []).append((path, layout, cell))
+
+    if names:
+        unknown = [name for name in names if name not in macros]
+        if unknown:
+            raise InputError(f"{template.path}: no LEF macro named {', '.join(unknown)}")
+        chosen = {name: macros[name] for name in names}
+    else:
+        chosen = macros
+
+    cells = {}
+    for name, macro in chosen.items():
+        if name not in where:
+            files = ", ".join(str(path) for path, _ in layouts)
+            raise InputError(f"{macro.lef}: macro {name} is in no GDS ({files})")
+        if len(where[name]) > 1:
+            files = ", ".join(str(path) for path, _, _ in where[name])
+            raise InputError(f"{macro.lef}: macro {name} is defined in more than one GDS ({files})")
+        path, layout, cell = where[name][0]
+        cells[name] = Cell(macro, path, layout, cell)
+
+    not_in_lef = sorted(name for name in where if name not in macros)
+    return Library(macros, cells, not_in_lef, sites)

@@ -1,0 +1,257 @@
+"""QA row template"""
+
+import glob
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from soundrows.template import flatten, read_template
+
+from .errors import InputError
+
+ENVIRONMENT = re.compile(r"\$(\w+)|\$\{(\w+)\}")
+
+
+@dataclass
+class Site:
+    name: str
+    width: float
+    height: float
+    rails: dict | None = None
+    nwell: list | None = None
+    implants: dict | None = None
+
+
+@dataclass
+class TapCell:
+    name: str
+    implants: dict
+    taps: list
+
+
+@dataclass
+class Template:
+    path: Path
+    name: str
+    grid: float
+    lef_files: list
+    gds_files: list
+    layers: dict
+    label_layers: dict
+    routing: list
+    cuts: dict
+    well_layers: list
+    sites: dict
+    row_site: str
+    boundary: str
+    rail_layers: list
+    pin_layers: list
+    vertical_tracks: list
+    horizontal_tracks: list
+    tracks: dict
+    access_size: float
+    nwell_overhang: float
+    tap_cells: dict = field(default_factory=dict)
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise InputError(f"{self.path}: layer {name} is not in [layers]")
+        return self.layers[name]
+
+
+def pairs(values, key):
+    """Return a list of (low, high) pairs from one pair or a list of pairs"""
+    flat = values.numbers(key)
+    if len(flat) % 2 or not flat:
+        raise InputError(f"{values.path}: {key} is not a list of y pairs ({values.get(key)!r})")
+    bands = [(flat[i], flat[i + 1]) for i in range(0, len(flat), 2)]
+    for low, high in bands:
+        if low >= high:
+            raise InputError(f"{values.path}: {key} has an empty band {low:g} to {high:g}")
+    return bands
+
+
+def centres(values, key):
+    """Return the rail centres of KEY as a dict of supply to a list of y"""
+    table = values.get(key)
+    if not isinstance(table, dict) or not table:
+        raise InputError(f"{values.path}: {key} is not a table of supplies")
+    result = {}
+    for supply, value in table.items():
+        numbers = flatten(value)
+        if not numbers:
+            raise InputError(f"{values.path}: {key}.{supply} is not a number or list of numbers")
+        result[supply] = list(numbers)
+    return result
+
+
+def expand(path_text, folder, where):
+    """Expand $VARIABLES and resolve PATH_TEXT against the template's folder"""
+
+    def variable(match):
+        name = match.group(1) or match.group(2)
+        if name not in os.environ:
+            raise InputError(f"{where}: {path_text} names ${name}, which is not set")
+        return os.environ[name]
+
+    text = ENVIRONMENT.sub(variable, path_text)
+    path = Path(text)
+    return path if path.is_absolute() else folder / path
+
+
+def file_list(values, key, folder):
+    """Return the files that the patterns of KEY match, each pattern matching at least one"""
+    patterns = values.get(key)
+    if isinstance(patterns, str):
+        patterns = [patterns]
+    if not isinstance(patterns, list) or not all(isinstance(p, str) for p in patterns) or not patterns:
+        raise InputError(f"{values.path}: {key} is not a list of paths")
+    found = []
+    for pattern in patterns:
+        path = expand(pattern, folder, f"{values.path}: {key}")
+        matches = sorted(Path(p) for p in glob.glob(str(path)))
+        if not matches:
+            raise InputError(f"{values.path}: {key}: no file matches {path}")
+        found.extend(m for m in matches if m not in found)
+    return found
+
+
+def layer_table(values, key):
+    table = values.get(key)
+    if not isinstance(table, dict):
+        raise InputError(f"{values.path}: {key} is not a table")
+    result = {}
+    for name, pair in table.items():
+        if (
+            not isinstance(pair, list)
+            or len(pair) != 2
+            or not all(isinstance(n, int) and not isinstance(n, bool) and n >= 0 for n in pair)
+        ):
+            raise InputError(f"{values.path}: {key}.{name} is not a [layer, datatype] pair ({pair!r})")
+        result[name] = tuple(pair)
+    return result
+
+
+def optional(values, key):
+    try:
+        return values.get(key)
+    except ValueError:
+        return None
+
+
+def read_site(values, name, row_height):
+    key = f"sites.{name}"
+    site = Site(name, values.number(f"{key}.width"), values.number(f"{key}.height"))
+    if optional(values, f"{key}.rails") is not None:
+        site.rails = centres(values, f"{key}.rails.centre")
+    if optional(values, f"{key}.nwell") is not None:
+        site.nwell = pairs(values, f"{key}.nwell.bands")
+    if optional(values, f"{key}.implants") is not None:
+        site.implants = {layer: pairs(values, f"{key}.implants.{layer}") for layer in values.get(f"{key}.implants")}
+    if site.width <= 0 or site.height <= 0:
+        raise InputError(f"{values.path}: site {name} has no area")
+    return site
+
+
+def load(path):
+    """Read a QA template, with every number and layer it names"""
+    path = Path(path)
+    try:
+        values = read_template(path)
+        return build(values, path)
+    except InputError:
+        raise
+    except ValueError as error:
+        raise InputError(str(error)) from None
+
+
+def build(values, path):
+    folder = path.resolve().parent
+    layers = layer_table(values, "layers")
+    label_layers = layer_table(values, "label_layers")
+
+    # the row and its own site, which carries the row's rails and wells
+    row_site = values.get("row.site")
+    row_height = values.number("row.height")
+    site_names = values.get("sites")
+    if not isinstance(site_names, dict) or row_site not in site_names:
+        raise InputError(f"{path}: the row's site {row_site} is not in [sites]")
+    sites = {name: read_site(values, name, row_height) for name in site_names}
+    row = sites[row_site]
+    if abs(row.height - row_height) > 1e-9:
+        raise InputError(f"{path}: site {row_site} is {row.height:g} high, the row {row_height:g}")
+    if row.rails is None:
+        row.rails = centres(values, "rails.centre")
+    if row.nwell is None:
+        row.nwell = [(values.number("nwell.bottom"), values.number("nwell.top"))]
+    if row.implants is None:
+        row.implants = {
+            layer: pairs(values, f"implants.{layer}")
+            for layer in values.get("implants")
+            if layer != "overhang"
+        }
+
+    # supply rails as (layer, width), the rail layer first
+    rail_layers = [(values.get("rails.layer"), values.number("rails.width"))]
+    if optional(values, "rails.under") is not None:
+        rail_layers.append((values.get("rails.under.layer"), values.number("rails.under.width")))
+
+    tracks = {}
+    for layer, table in values.get("tracks").items():
+        tracks[layer] = {d: values.numbers(f"tracks.{layer}.{d}", 2) for d in table}
+
+    tap_cells = {}
+    for name in optional(values, "tap_cells") or {}:
+        key = f"tap_cells.{name}"
+        implants = {layer: pairs(values, f"{key}.{layer}") for layer in ("nsdm", "psdm")}
+        taps = []
+        for tap in ("ptap", "ntap"):
+            x, y = values.numbers(f"{key}.{tap}.x", 2), values.numbers(f"{key}.{tap}.y", 2)
+            taps.append((tap, (x[0], y[0], x[1], y[1])))
+        tap_cells[name] = TapCell(name, implants, taps)
+
+    cuts = {}
+    for cut, between in (optional(values, "lef.cuts") or {}).items():
+        if not isinstance(between, list) or len(between) != 2:
+            raise InputError(f"{path}: lef.cuts.{cut} does not name two layers")
+        cuts[cut] = tuple(between)
+
+    pin_layers = values.get("pins.layer")
+    template = Template(
+        path=path,
+        name=values.get("name"),
+        grid=values.number("grid"),
+        lef_files=file_list(values, "files.lef", folder),
+        gds_files=file_list(values, "files.gds", folder),
+        layers=layers,
+        label_layers=label_layers,
+        routing=list(values.get("lef.routing")),
+        cuts=cuts,
+        well_layers=list(optional(values, "lef.wells") or []),
+        sites=sites,
+        row_site=row_site,
+        boundary=values.get("row.boundary"),
+        rail_layers=rail_layers,
+        pin_layers=[pin_layers] if isinstance(pin_layers, str) else list(pin_layers),
+        vertical_tracks=list(values.get("pins.vertical_tracks")),
+        horizontal_tracks=list(values.get("pins.horizontal_tracks")),
+        tracks=tracks,
+        access_size=values.number("pins.access_size"),
+        nwell_overhang=values.number("nwell.overhang"),
+        tap_cells=tap_cells,
+    )
+
+    # every layer that a check uses must have a GDS number
+    named = [template.boundary, *[layer for layer, _ in rail_layers], *template.pin_layers, *template.routing]
+    named += [layer for pair in cuts.values() for layer in pair] + list(cuts) + ["nwell", *row.implants]
+    named += template.vertical_tracks + template.horizontal_tracks
+    for name in named:
+        template.layer(name)
+    for name in template.vertical_tracks:
+        if "X" not in tracks.get(name, {}):
+            raise InputError(f"{path}: vertical track layer {name} has no X tracks")
+    for name in template.horizontal_tracks:
+        if "Y" not in tracks.get(name, {}):
+            raise InputError(f"{path}: horizontal track layer {name} has no Y tracks")
+    return template
