@@ -1,5 +1,6 @@
 """Cell outline and site"""
 
+
 def boundary(template, cell):
     """Return the GDS boundary region of CELL, which may be empty"""
     return cell.region(template.layer(template.boundary))
