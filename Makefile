@@ -29,10 +29,10 @@ CHAR_SOURCES := $(wildcard src/soundrows/char/*.py) tech/sr16_char.toml signoff/
 
 view_files = $(foreach c,$(1),build/sch/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all venv views views-central characterise block update-views test stage-views stage-signoff \
-	signoff model-load clean
+.PHONY: all venv views views-central characterise block update-views test stage-views stage-qa stage-signoff \
+	signoff qa qa-kits model-load clean
 
-all: venv views characterise
+all: venv views characterise qa
 
 # Python environment
 venv: $(VENV)/.installed
@@ -108,6 +108,36 @@ block: $(call view_files,$(CELLS)) $(LIBS)
 		BLOCK_SPEF=$(BLOCK_RESULTS)/6_final.spef BLOCK_LIBS="$(LIBS)" \
 		sta -no_init -no_splash -exit flow/scripts/corners.tcl | tee $(BLOCK_WORK)/timing.txt
 
+# QA kit on sr16, where every finding must be zero
+QA := PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/sound-rows qa
+QA_KITS := sky130_fd_sc_hd sky130_fd_sc_hdll
+
+qa: venv $(call view_files,$(CELLS))
+	$(QA) templates/sr16.toml
+
+# QA kit on the kit libraries, whose findings are reported as they are: exit 1
+# (findings) passes here, exit 2 (an input that can't be read) fails
+QA_KIT_SUMMARY := ^qa [a-z0-9_]+:
+
+qa-kit-%: venv
+	@mkdir -p build/qa
+	@$(QA) templates/$*.toml > build/qa/$*.txt 2>&1; code=$$?; \
+		grep -E '$(QA_KIT_SUMMARY)' build/qa/$*.txt; \
+		if [ $$code -gt 1 ]; then tail -n 5 build/qa/$*.txt; exit 1; fi
+
+# Committed reports of the kit libraries, each with its run's time
+qa-kits: venv
+	@mkdir -p build/qa reports
+	@for lib in $(QA_KITS); do \
+		command="sound-rows qa templates/$$lib.toml"; \
+		echo "qa-kits: $$command"; \
+		PDK_ROOT=$(PDK_ROOT) /usr/bin/time -v -o build/qa/$$lib.time $(VENV)/bin/sound-rows qa templates/$$lib.toml > build/qa/$$lib.txt 2>&1; \
+		code=$$?; [ $$code -le 1 ] || { tail -n 5 build/qa/$$lib.txt; exit 1; }; \
+		$(VENV_PYTHON) -m soundrows.qa.summary build/qa/$$lib/findings.json build/qa/$$lib.time \
+			--command "/usr/bin/time -v $$command" > reports/qa-$$lib.md || exit 1; \
+		echo "qa-kits: wrote reports/qa-$$lib.md"; \
+	done
+
 # Copy rebuilt views over the committed ones, after a layout or circuit change
 update-views: views characterise
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
@@ -120,10 +150,13 @@ test: venv
 	$(STAGE) characterise -- $(MAKE) --no-print-directory characterise
 	$(STAGE) pytest -- $(VENV_PYTHON) -m pytest tests
 	$(STAGE) block -- $(MAKE) --no-print-directory block
+	$(STAGE) other-cells -- $(MAKE) --no-print-directory stage-qa
 	$(STAGE) signoff -- $(MAKE) --no-print-directory stage-signoff
 
 stage-views:
 	$(MAKE) --no-print-directory -j $(JOBS) views-central $(foreach c,$(LIB_CELLS),build/extracted/$(c).spice)
+
+stage-qa: qa $(foreach lib,$(QA_KITS),qa-kit-$(lib))
 
 stage-signoff signoff:
 	signoff run signoff/sr16.toml

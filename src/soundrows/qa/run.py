@@ -84,7 +84,7 @@ def run(arguments):
     report.write(output / "findings.json")
     cpu, wall = time.process_time() - started[0], time.monotonic() - started[1]
     total = len(report.findings)
-    print(f"qa {template.name}: {total} findings, written to {output / 'findings.json'} (wall {wall:.1f} s, CPU {cpu:.1f} s)", flush=True)
+    print(f"qa {template.name}: {total} findings, written to {output / 'findings.json'} (wall {wall:.2f} s, CPU {cpu:.2f} s)", flush=True)
     return 1 if total else 0
 
 

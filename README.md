@@ -11,7 +11,7 @@ sound-rows is sr16, a standard-cell library for SKY130 on a 16-track row (5.44 u
 | sr16_tie_1 | HI = 1, LO = 0 | 3 |
 | sr16_inv_2 | Y = !A | 3 |
 
-The arithmetic cells and the QA kit are not built yet. `signoff/pending` lists each of them.
+The arithmetic cells are not drawn yet. `signoff/pending` lists each of them.
 
 ## Building
 
@@ -21,6 +21,8 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), M
 make        # Python environment and every view of every cell, in build/
 make test   # the test stages, ending with signoff run signoff/sr16.toml
 ```
+
+`make` also runs the QA kit on sr16 (`make qa`), which must report no finding.
 
 `make` writes the netlists from the schematics (`build/sch/`), the Magic layouts and GDS (`build/mag/`, `build/gds/`), the LEF abstracts (`build/lef/`), the extracted netlists (`build/extracted/`, from `signoff extract`), the Liberty files (`build/lib/`) and the Verilog models (`build/verilog/`). Only sources and small generated views are committed. After you change a layout or a circuit, run `make update-views` and commit the new `lef/`, `lib/` and `verilog/` files, because sign-off compares them with the rebuilt ones.
 
@@ -32,6 +34,7 @@ make test   # the test stages, ending with signoff run signoff/sr16.toml
 | characterise | Liberty at the three corners and the Verilog models |
 | pytest | the pytest tests |
 | block | `make block`, the routed test block and its timing at the three corners |
+| other-cells | the QA kit on sr16, which must report nothing, and on sky130_fd_sc_hd and sky130_fd_sc_hdll, whose findings are printed by check and kept in `build/qa/` |
 | signoff | `signoff run signoff/sr16.toml`, every check on what was just built |
 
 ## Characterisation
@@ -45,6 +48,10 @@ Each ngspice process loads the models once, with one thread, and a pool runs as 
 `python -m soundrows.char.specify` writes each cell's Verilog model from its behavioural model in `cells/` with a specify block, taking each delay from the centre entry of the typical corner's table. `python -m soundrows.char.estimate` estimates the CPU time of the whole planned library from the last run's `build/char/summary.json` (see [doc/budget.md](doc/budget.md)).
 
 CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with an empty home folder and prints `signoff/pending`.
+
+## QA kit
+
+`sound-rows qa TEMPLATE` checks every cell of a library against the row its template states: grid, site, rails, wells, and the LEF against the GDS. It prints one line per finding, writes `build/qa/LIBRARY/findings.json`, and exits 0 with no finding, 1 with findings and 2 when an input can't be read. [doc/qa.md](doc/qa.md) describes the checks and the template files in `templates/`. `make qa-kits` runs it on sky130_fd_sc_hd and sky130_fd_sc_hdll and writes `reports/qa-sky130_fd_sc_hd.md` and `reports/qa-sky130_fd_sc_hdll.md` with the run's time and commit. CI does not rewrite those reports.
 
 ## Routed test block
 
