@@ -1,0 +1,123 @@
+# sr16 row for the QA kit's test cells, with its library in the same folder
+
+name = "qa_row"
+kit = "sky130"
+units = "um"
+grid = 0.005
+devices = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+
+# library files, relative to this file
+[files]
+lef = ["*.lef"]
+gds = ["*.gds"]
+
+# GDS layers as [layer, datatype]
+[layers]
+boundary = [235, 4]
+nwell = [64, 20]
+pwell = [64, 44]
+diff = [65, 20]
+tap = [65, 44]
+poly = [66, 20]
+licon = [66, 44]
+li1 = [67, 20]
+mcon = [67, 44]
+met1 = [68, 20]
+via = [68, 44]
+met2 = [69, 20]
+nsdm = [93, 44]
+psdm = [94, 20]
+
+# pin purposes
+[pin_layers]
+li1 = [67, 16]
+met1 = [68, 16]
+
+# label purposes
+[label_layers]
+li1 = [67, 5]
+met1 = [68, 5]
+nwell = [64, 5]
+pwell = [64, 59]
+
+# sites
+[sites.sr16_site]
+width = 0.46
+height = 5.44
+class = "CORE"
+symmetry = "Y"
+
+# row and cell boundary
+[row]
+site = "sr16_site"
+height = 5.44
+tracks = 16
+boundary = "boundary"
+
+# supply rails, centred on y
+[rails]
+layer = "met1"
+width = 0.48
+centre = { VGND = 0.0, VPWR = 5.44 }
+
+# li1 under the rails
+[rails.under]
+layer = "li1"
+width = 0.17
+
+# rail cuts at x = offset + k pitch
+[rails.cut]
+layer = "mcon"
+size = 0.17
+offset = 0.23
+pitch = 0.46
+
+# routing tracks as [offset, pitch], X vertical and Y horizontal
+[tracks]
+li1 = { X = [0.23, 0.46], Y = [0.17, 0.34] }
+met1 = { X = [0.17, 0.34], Y = [0.17, 0.34] }
+met2 = { X = [0.23, 0.46], Y = [0.23, 0.46] }
+met3 = { X = [0.34, 0.68], Y = [0.34, 0.68] }
+met4 = { X = [0.46, 0.92], Y = [0.46, 0.92] }
+met5 = { X = [1.70, 3.40], Y = [1.70, 3.40] }
+
+# signal pins and their access points
+[pins]
+layer = "li1"
+horizontal_tracks = ["met1"]
+vertical_tracks = ["li1", "met2"]
+access_cut = "mcon"
+access_size = 0.17
+min_access_points = 2
+
+# abstract against layout: routing layers, the cuts that join them, and body layers
+[lef]
+routing = ["li1", "met1", "met2"]
+cuts = { mcon = ["li1", "met1"], via = ["met1", "met2"] }
+wells = ["nwell", "pwell"]
+
+# nwell, x from -overhang to W + overhang
+[nwell]
+bottom = 2.50
+top = 5.63
+overhang = 0.19
+min_width = 0.84
+
+# implants of logic and fill cells as y pairs, x from 0 to W
+[implants]
+nsdm = [-0.19, 2.50]
+psdm = [2.50, 5.63]
+overhang = 0.19
+
+# well taps
+[taps]
+in_logic_cells = false
+reach = 15.0
+rules = ["LU.2", "LU.3"]
+
+# tap cell bands as y pairs, tap diffusions as x and y pairs
+[tap_cells.qa_tap_1]
+nsdm = [[-0.19, 0.19], [4.54, 5.25]]
+psdm = [[0.19, 0.90], [5.25, 5.63]]
+ptap = { x = [0.145, 0.315], y = [0.32, 0.77] }
+ntap = { x = [0.145, 0.315], y = [4.67, 5.12] }

@@ -1,0 +1,322 @@
+"""QA kit inputs: missing, garbled and doubled files, options and the findings file"""
+
+import json
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from soundrows.qa.run import main
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "qa"
+sys.path.insert(0, str(CASES))
+
+from rowcells import box, logic_cell, tap_cell, write_gds, write_lef, write_library, write_template  # noqa: E402
+
+
+@dataclass
+class Run:
+    code: int
+    out: str
+    err: str
+    report: Path
+
+
+def qa(capsys, template, *options, output=True):
+    argv = [str(template)]
+    report = Path(template).parent / "qa" / "findings.json"
+    if output:
+        argv += ["--output", str(report.parent)]
+    argv += list(options)
+    print("sound-rows qa", " ".join(argv))
+    code = main(argv)
+    out, err = capsys.readouterr()
+    print(out + err + f"exit {code}")
+    return Run(code, out, err, report)
+
+
+def refused(run, *texts):
+    """Assert the run stopped with exit 2, a message holding TEXTS and no findings file"""
+    assert run.code == 2
+    assert run.err.startswith("qa: error: ")
+    for text in texts:
+        assert str(text) in run.err
+    assert not run.report.exists()
+
+
+@pytest.fixture
+def library(tmp_path):
+    """A clean library of an inverter and a tap"""
+    return write_library(tmp_path, [logic_cell(), tap_cell()])
+
+
+def failing_library(folder):
+    """A library with findings in the grid, rails and lef checks"""
+    cell = logic_cell()
+    cell.pins["A"].shapes["li1"] = [box(0.15, 2.04, 0.32, 2.72)]
+    cell.shapes["VGND met1"] = ("met1", box(0, -0.24, 1.38, 0.235))
+    cell.pins["VGND"].shapes["met1"] = [box(0, -0.24, 1.38, 0.235)]
+    return write_library(folder, [cell, tap_cell()])
+
+
+# LEF files
+
+def test_missing_lef(tmp_path, capsys):
+    write_library(tmp_path, [logic_cell()])
+    template = write_template(tmp_path, lef=["missing.lef"])
+    refused(qa(capsys, template), template, "files.lef: no file matches", tmp_path / "missing.lef")
+
+
+def garbled_lef(folder):
+    template = write_library(folder, [logic_cell()])
+    shutil.copy(CASES / "garbled.lef", folder / "cells.lef")
+    return template
+
+
+def test_garbled_lef(tmp_path):
+    template = garbled_lef(tmp_path)
+    command = [sys.executable, "-m", "soundrows.qa", str(template), "--output", str(tmp_path / "qa")]
+    print(" ".join(command))
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr)
+    run = Run(result.returncode, result.stdout, result.stderr, tmp_path / "qa" / "findings.json")
+    refused(run, tmp_path / "cells.lef", "cannot parse LEF", "error in file", "at line 14, on token ;")
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="sc_leflib prints its error through sys.stdout, which library.py:118-131 does not redirect, "
+    "so a run called from Python with its own sys.stdout gives the cause as 'parse failed'",
+)
+def test_garbled_lef_from_python(tmp_path, capsys):
+    refused(qa(capsys, garbled_lef(tmp_path)), tmp_path / "cells.lef", "at line 14, on token ;")
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="a LEF cut to nothing or to its header parses as a file of no macro (library.py:132 takes it), "
+    "and the run passes with 0 cells checked",
+)
+@pytest.mark.parametrize("kept", [0, 3], ids=["empty", "header"])
+def test_lef_cut_short(library, capsys, kept):
+    lef = library.parent / "cells.lef"
+    lines = lef.read_text().splitlines(keepends=True)
+    lef.write_text("".join(lines[:kept]))
+    refused(qa(capsys, library), lef)
+
+
+@pytest.mark.parametrize("checks", [[], ["--checks", "lef"]], ids=["every-check", "lef"])
+def test_unknown_lef_layer(tmp_path, capsys, checks):
+    cell = logic_cell()
+    cell.pins["A"].shapes["met9"] = [box(0.145, 2.04, 0.315, 2.72)]
+    template = write_library(tmp_path, [cell])
+    refused(qa(capsys, template, *checks), tmp_path / "cells.lef", "macro qa_inv_2 uses layer met9", f"which {template} does not name")
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="the LEF layer names are only checked inside the lef check (lef.py:255), so a run without it passes an unknown layer",
+)
+def test_unknown_lef_layer_without_the_lef_check(tmp_path, capsys):
+    cell = logic_cell()
+    cell.pins["A"].shapes["met9"] = [box(0.145, 2.04, 0.315, 2.72)]
+    template = write_library(tmp_path, [cell])
+    refused(qa(capsys, template, "--checks", "site"), tmp_path / "cells.lef", "met9")
+
+
+def test_macro_in_two_lef_files(library, capsys):
+    write_lef([logic_cell()], library.parent / "more.lef")
+    refused(qa(capsys, library), "macro qa_inv_2 is also in", library.parent / "cells.lef", library.parent / "more.lef")
+
+
+# GDS files
+
+def test_missing_gds(tmp_path, capsys):
+    write_library(tmp_path, [logic_cell()])
+    template = write_template(tmp_path, gds=["missing.gds"])
+    refused(qa(capsys, template), template, "files.gds: no file matches", tmp_path / "missing.gds")
+
+
+@pytest.mark.parametrize(
+    "cut, cause",
+    [("half", "Unexpected end-of-file"), ("ten-bytes", "Unexpected end-of-file"), ("empty", "Stream has unknown format")],
+)
+def test_garbled_gds(library, capsys, cut, cause):
+    gds = library.parent / "cells.gds"
+    data = gds.read_bytes()
+    kept = {"half": len(data) // 2, "ten-bytes": 10, "empty": 0}[cut]
+    gds.write_bytes(data[:kept])
+    refused(qa(capsys, library), gds, "cannot read GDS", cause)
+
+
+def test_macro_in_no_gds(tmp_path, capsys):
+    template = write_library(tmp_path, [logic_cell()], lef_cells=[logic_cell(), tap_cell()])
+    refused(qa(capsys, template), tmp_path / "cells.lef", "macro qa_tap_1 is in no GDS", tmp_path / "cells.gds")
+
+
+def test_macro_in_two_gds_files(library, capsys):
+    write_gds([logic_cell()], library.parent / "more.gds")
+    refused(
+        qa(capsys, library),
+        "macro qa_inv_2 is defined in more than one GDS",
+        library.parent / "cells.gds",
+        library.parent / "more.gds",
+    )
+
+
+def test_macro_below_a_wrapper_cell(tmp_path, capsys):
+    write_library(tmp_path, [logic_cell(), tap_cell()])
+    write_gds([logic_cell(), tap_cell()], tmp_path / "cells.gds", wrapper="qa_wrapper")
+    run = qa(capsys, tmp_path / "row.toml")
+    assert run.code == 0
+    assert "qa lef: 2 cells checked, 0 findings" in run.out
+    listed = json.loads(run.report.read_text())["listed"]
+    assert listed == {"not_in_lef": [{"cell": "qa_wrapper", "reason": "GDS cell with no LEF macro, not checked"}]}
+
+
+# paths and templates
+
+def test_unset_variable_in_a_path(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("QA_NOKIT_ROOT", raising=False)
+    write_library(tmp_path, [logic_cell()])
+    template = write_template(tmp_path, lef=["$QA_NOKIT_ROOT/cells.lef"])
+    refused(qa(capsys, template), template, "names $QA_NOKIT_ROOT, which is not set")
+
+
+@pytest.mark.parametrize("pattern", ["$QA_CASE_ROOT/cells.gds", "${QA_CASE_ROOT}/cells.gds"])
+def test_set_variable_in_a_path(tmp_path, capsys, monkeypatch, pattern):
+    monkeypatch.setenv("QA_CASE_ROOT", str(tmp_path))
+    write_library(tmp_path, [logic_cell()])
+    template = write_template(tmp_path, gds=[pattern])
+    assert qa(capsys, template).code == 0
+
+
+def test_missing_template(tmp_path, capsys):
+    template = tmp_path / "row.toml"
+    refused(qa(capsys, template), template, "no such file")
+
+
+def test_garbled_template(tmp_path, capsys):
+    write_library(tmp_path, [logic_cell()])
+    template = write_template(tmp_path, replace=[("grid = 0.005", "grid = 0.005 0.010")])
+    refused(qa(capsys, template), template, "Expected newline or end of document after a statement (at line 6, column 14)")
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="a template value of the wrong type stops the kit on a Python error that names neither the template nor the key "
+    "(template.py:315 for lef.cuts, template.py:329 for lef.routing; grid = 0 is taken at template.py:324 and divides by zero at grid.py:10)",
+)
+@pytest.mark.parametrize(
+    "old, new, key",
+    [
+        ('routing = ["li1", "met1", "met2"]', "routing = 5", "lef.routing"),
+        ('cuts = { mcon = ["li1", "met1"], via = ["met1", "met2"] }', "cuts = 5", "lef.cuts"),
+        ("grid = 0.005", "grid = 0", "grid"),
+    ],
+    ids=["routing", "cuts", "grid"],
+)
+def test_template_value_of_the_wrong_kind(tmp_path, capsys, old, new, key):
+    write_library(tmp_path, [logic_cell()])
+    template = write_template(tmp_path, replace=[(old, new)])
+    refused(qa(capsys, template), template, key)
+
+
+# options
+
+def test_unknown_check(library, capsys):
+    refused(qa(capsys, library, "--checks", "grid", "nokit"), "no check named nokit (the kit has grid, site, rails, wells, lef)")
+
+
+def test_unknown_cell(library, capsys):
+    refused(qa(capsys, library, "--cells", "qa_inv_2", "nokit_inv_1"), library, "no LEF macro named nokit_inv_1")
+
+
+@pytest.mark.parametrize("cells, count", [(["qa_tap_1"], 1), (["qa_tap_1,qa_inv_2"], 2)], ids=["one", "comma"])
+def test_cells_option(library, capsys, cells, count):
+    run = qa(capsys, library, "--cells", *cells)
+    assert run.code == 0
+    counts = json.loads(run.report.read_text())["checks"]
+    assert all(check["cells"] == count for check in counts.values())
+
+
+# sites
+
+def test_cell_on_a_site_with_no_rails(tmp_path, capsys):
+    cell = logic_cell()
+    cell.site = "qa_tall"
+    cell.size = (cell.width, 10.88)
+    cell.shapes["boundary"] = ("boundary", box(0, 0, cell.width, 10.88))
+    write_library(tmp_path, [cell])
+    site = '[sites.qa_tall]\nwidth = 0.46\nheight = 10.88\nclass = "CORE"\nsymmetry = "Y"\n\n'
+    template = write_template(tmp_path, replace=[("# row and cell boundary\n", site + "# row and cell boundary\n")])
+    run = qa(capsys, template)
+    assert run.code == 0
+    report = json.loads(run.report.read_text())
+    assert report["listed"]["other_site"] == [{"cell": "qa_inv_2", "reason": "on site qa_tall, checked against it"}]
+    for check in ("rails", "wells"):
+        assert report["checks"][check] == {"cells": 0, "findings": 0, "not_checked": 1}
+        reason = f"site qa_tall has no {check} in the template"
+        assert report["listed"][f"not_checked_{check}"] == [{"cell": "qa_inv_2", "reason": reason}]
+    assert report["checks"]["site"] == {"cells": 1, "findings": 0, "not_checked": 0}
+
+
+# findings file and inputs
+
+def test_findings_file_counts(tmp_path, capsys):
+    run = qa(capsys, failing_library(tmp_path))
+    assert run.code == 1
+    report = json.loads(run.report.read_text())
+    print(json.dumps(report["checks"]))
+    assert report["library"] == "qa_row"
+    assert report["template"] == str(tmp_path / "row.toml")
+
+    # Check each count against the findings listed and the printed summary
+    kinds = sorted((finding["check"], finding["kind"]) for finding in report["findings"])
+    assert kinds == [("grid", "pin-off-track"), ("lef", "obs"), ("lef", "pin-shape"), ("rails", "narrow")]
+    for check, counts in report["checks"].items():
+        listed = sum(1 for finding in report["findings"] if finding["check"] == check)
+        assert counts == {"cells": 2, "findings": listed, "not_checked": 0}
+        assert f"qa {check}: 2 cells checked, {listed} findings, 0 not checked" in run.out
+    assert f"qa qa_row: 4 findings, written to {run.report}" in run.out
+
+
+def test_findings_file_of_a_clean_run(library, capsys):
+    run = qa(capsys, library)
+    assert run.code == 0
+    report = json.loads(run.report.read_text())
+    assert report["findings"] == []
+    assert report["checks"] == {check: {"cells": 2, "findings": 0, "not_checked": 0} for check in ("grid", "site", "rails", "wells", "lef")}
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="run.py:47 keeps a check named twice and run.py:67 resets its counts, so findings.json lists each finding "
+    "twice while its count says once",
+)
+def test_check_named_twice(tmp_path, capsys):
+    run = qa(capsys, failing_library(tmp_path), "--checks", "grid", "grid")
+    report = json.loads(run.report.read_text())
+    assert report["checks"]["grid"]["findings"] == len(report["findings"])
+
+
+def test_default_findings_folder(library, capsys, monkeypatch):
+    monkeypatch.chdir(library.parent)
+    run = qa(capsys, library, output=False)
+    assert run.code == 0
+    assert (library.parent / "build" / "qa" / "qa_row" / "findings.json").is_file()
+
+
+def test_inputs_unchanged(tmp_path, capsys):
+    template = failing_library(tmp_path)
+    inputs = [template, tmp_path / "cells.lef", tmp_path / "cells.gds"]
+    before = {path: path.read_bytes() for path in inputs}
+    assert qa(capsys, template).code == 1
+    for path in inputs:
+        print(f"unchanged: {path.name}")
+        assert path.read_bytes() == before[path]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cells.gds", "cells.lef", "qa", "row.toml"]
