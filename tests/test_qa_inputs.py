@@ -87,20 +87,10 @@ def test_garbled_lef(tmp_path):
     refused(run, tmp_path / "cells.lef", "cannot parse LEF", "error in file", "at line 14, on token ;")
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="sc_leflib prints its error through sys.stdout, which library.py:118-131 does not redirect, "
-    "so a run called from Python with its own sys.stdout gives the cause as 'parse failed'",
-)
 def test_garbled_lef_from_python(tmp_path, capsys):
     refused(qa(capsys, garbled_lef(tmp_path)), tmp_path / "cells.lef", "at line 14, on token ;")
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="a LEF cut to nothing or to its header parses as a file of no macro (library.py:132 takes it), "
-    "and the run passes with 0 cells checked",
-)
 @pytest.mark.parametrize("kept", [0, 3], ids=["empty", "header"])
 def test_lef_cut_short(library, capsys, kept):
     lef = library.parent / "cells.lef"
@@ -117,15 +107,17 @@ def test_unknown_lef_layer(tmp_path, capsys, checks):
     refused(qa(capsys, template, *checks), tmp_path / "cells.lef", "macro qa_inv_2 uses layer met9", f"which {template} does not name")
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="the LEF layer names are only checked inside the lef check (lef.py:255), so a run without it passes an unknown layer",
-)
 def test_unknown_lef_layer_without_the_lef_check(tmp_path, capsys):
     cell = logic_cell()
     cell.pins["A"].shapes["met9"] = [box(0.145, 2.04, 0.315, 2.72)]
     template = write_library(tmp_path, [cell])
     refused(qa(capsys, template, "--checks", "site"), tmp_path / "cells.lef", "met9")
+
+
+def test_tap_cell_not_in_the_lef(tmp_path, capsys):
+    write_library(tmp_path, [logic_cell(), tap_cell()], lef_cells=[logic_cell(), tap_cell()])
+    template = write_template(tmp_path, replace=[("[tap_cells.qa_tap_1]", "[tap_cells.nokit_tap_1]")])
+    refused(qa(capsys, template), template, "tap cell nokit_tap_1 is not a LEF macro")
 
 
 def test_macro_in_two_lef_files(library, capsys):
@@ -206,11 +198,6 @@ def test_garbled_template(tmp_path, capsys):
     refused(qa(capsys, template), template, "Expected newline or end of document after a statement (at line 6, column 14)")
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="a template value of the wrong type stops the kit on a Python error that names neither the template nor the key "
-    "(template.py:315 for lef.cuts, template.py:329 for lef.routing; grid = 0 is taken at template.py:324 and divides by zero at grid.py:10)",
-)
 @pytest.mark.parametrize(
     "old, new, key",
     [
@@ -293,11 +280,6 @@ def test_findings_file_of_a_clean_run(library, capsys):
     assert report["checks"] == {check: {"cells": 2, "findings": 0, "not_checked": 0} for check in ("grid", "site", "rails", "wells", "lef")}
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="run.py:47 keeps a check named twice and run.py:67 resets its counts, so findings.json lists each finding "
-    "twice while its count says once",
-)
 def test_check_named_twice(tmp_path, capsys):
     run = qa(capsys, failing_library(tmp_path), "--checks", "grid", "grid")
     report = json.loads(run.report.read_text())

@@ -174,21 +174,7 @@ def test_hdll_double_height_muxes(kit_runs, probes):
     assert reported == double
 
 
-@pytest.mark.parametrize(
-    "library",
-    [
-        "sky130_fd_sc_hd",
-        pytest.param(
-            "sky130_fd_sc_hdll",
-            marks=pytest.mark.xfail(
-                strict=True,
-                reason="templates/sky130_fd_sc_hdll.toml:110 states the bands of sky130_fd_sc_hd__tapvpwrvgnd_1, a cell hdll "
-                "does not have, and the kit takes a tap cell name that is in no LEF without a word, so hdll's own tap "
-                "is judged against the logic bands",
-            ),
-        ),
-    ],
-)
+@pytest.mark.parametrize("library", ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
 def test_kit_tap_judged_by_its_own_bands(kit_runs, library):
     tap = TAPS[library]
     wells = [f["message"] for f in kit_runs[library]["findings"] if f["cell"] == tap and f["check"] == "wells"]

@@ -4,7 +4,6 @@ import klayout.db as kdb
 import networkx
 
 from . import outline
-from .errors import InputError
 from .findings import Finding
 from .geometry import describe_box
 
@@ -12,7 +11,6 @@ from .geometry import describe_box
 def run(template, cell):
     macro = cell.macro
     dbu = cell.dbu
-    known_layers(template, cell)
 
     # SIZE against the GDS boundary
     shapes = outline.boundary(template, cell)
@@ -62,16 +60,6 @@ def run(template, cell):
                 f"{layer}: {bare.area() * dbu * dbu:.4f} um2 of drawn shapes under no pin or OBS, "
                 f"within {describe_box(bare.bbox(), dbu)}",
             )
-
-
-def known_layers(template, cell):
-    """Stop on a LEF layer that the template does not name"""
-    named = set(template.layers) | set(template.well_layers) | set(template.routing) | set(template.cuts)
-    shapes = [pin.shapes for pin in cell.macro.pins.values()] + [cell.macro.obstructions]
-    for table in shapes:
-        for layer in table:
-            if layer not in named:
-                raise InputError(f"{cell.macro.lef}: macro {cell.name} uses layer {layer}, which {template.path} does not name")
 
 
 class Connectivity:

@@ -1,7 +1,10 @@
 """Library reader: LEF macros and their flattened GDS cells"""
 
+import contextlib
+import io
 import os
 import re
+import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -115,23 +118,30 @@ def parse_lef(path):
     except (OSError, UnicodeDecodeError) as error:
         raise InputError(f"{path}: cannot read ({error})") from None
 
-    # Catch what the C parser prints, so that the message can name the cause
+    # Catch what the parser prints, both through Python's streams and below
+    # them, so that the message can name the cause
+    written = io.StringIO()
     with tempfile.TemporaryFile(mode="w+") as captured:
+        sys.stdout.flush()
+        sys.stderr.flush()
         saved = [os.dup(1), os.dup(2)]
         try:
             os.dup2(captured.fileno(), 1)
             os.dup2(captured.fileno(), 2)
-            data = sc_leflib.parse(str(path))
+            with contextlib.redirect_stdout(written), contextlib.redirect_stderr(written):
+                data = sc_leflib.parse(str(path))
         finally:
             os.dup2(saved[0], 1)
             os.dup2(saved[1], 2)
             for descriptor in saved:
                 os.close(descriptor)
         captured.seek(0)
-        messages = captured.read()
+        messages = captured.read() + written.getvalue()
     if data is None:
         cause = " ".join(line.strip() for line in messages.splitlines() if "ERROR" in line) or "parse failed"
         raise InputError(f"{path}: cannot parse LEF: {cause}")
+    if not data.get("macros") and not data.get("sites"):
+        raise InputError(f"{path}: LEF holds no MACRO and no SITE")
     return text, data
 
 
@@ -233,6 +243,15 @@ def read_macros(path):
     return macros, data.get("sites", {})
 
 
+def known_layers(template, macro):
+    """Stop on a LEF layer that the template does not name"""
+    named = set(template.layers) | set(template.well_layers) | set(template.routing) | set(template.cuts)
+    for table in [pin.shapes for pin in macro.pins.values()] + [macro.obstructions]:
+        for layer in table:
+            if layer not in named:
+                raise InputError(f"{macro.lef}: macro {macro.name} uses layer {layer}, which {template.path} does not name")
+
+
 def read_gds(path):
     path = Path(path)
     if not path.is_file():
@@ -266,6 +285,14 @@ def read_library(template, names=None):
         layouts.append((path, layout))
         for cell in layout.each_cell():
             where.setdefault(cell.name, []).append((path, layout, cell))
+
+    if not macros:
+        raise InputError(f"{template.path}: the LEF files hold no macro")
+    for macro in macros.values():
+        known_layers(template, macro)
+    for name in template.tap_cells:
+        if name not in macros:
+            raise InputError(f"{template.path}: tap cell {name} is not a LEF macro")
 
     if names:
         unknown = [name for name in names if name not in macros]

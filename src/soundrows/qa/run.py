@@ -15,7 +15,13 @@ CHECKS = {"grid": grid, "site": site, "rails": rails, "wells": wells, "lef": lef
 
 
 def names(text):
-    return [name for part in text for name in part.replace(",", " ").split()]
+    """Split names given as words or comma lists, each kept once in order"""
+    found = []
+    for part in text:
+        for name in part.replace(",", " ").split():
+            if name not in found:
+                found.append(name)
+    return found
 
 
 def parser():

@@ -133,6 +133,23 @@ def layer_table(values, key):
     return result
 
 
+def words(values, key, single=False):
+    """Return KEY as a list of names; SINGLE allows one bare name"""
+    value = values.get(key)
+    if single and isinstance(value, str):
+        value = [value]
+    if not isinstance(value, list) or not value or not all(isinstance(item, str) and item for item in value):
+        raise InputError(f"{values.path}: {key} is not a list of names ({value!r})")
+    return value
+
+
+def positive(values, key):
+    value = values.number(key)
+    if value <= 0:
+        raise InputError(f"{values.path}: {key} must be positive ({value:g})")
+    return value
+
+
 def optional(values, key):
     try:
         return values.get(key)
@@ -164,6 +181,8 @@ def load(path):
         raise
     except ValueError as error:
         raise InputError(str(error)) from None
+    except (TypeError, AttributeError, KeyError, IndexError) as error:
+        raise InputError(f"{path}: malformed template ({type(error).__name__}: {error})") from None
 
 
 def build(values, path):
@@ -172,8 +191,8 @@ def build(values, path):
     label_layers = layer_table(values, "label_layers")
 
     # the row and its own site, which carries the row's rails and wells
-    row_site = values.get("row.site")
-    row_height = values.number("row.height")
+    row_site = words(values, "row.site", single=True)[0]
+    row_height = positive(values, "row.height")
     site_names = values.get("sites")
     if not isinstance(site_names, dict) or row_site not in site_names:
         raise InputError(f"{path}: the row's site {row_site} is not in [sites]")
@@ -193,13 +212,20 @@ def build(values, path):
         }
 
     # supply rails as (layer, width), the rail layer first
-    rail_layers = [(values.get("rails.layer"), values.number("rails.width"))]
+    rail_layers = [(words(values, "rails.layer", single=True)[0], positive(values, "rails.width"))]
     if optional(values, "rails.under") is not None:
-        rail_layers.append((values.get("rails.under.layer"), values.number("rails.under.width")))
+        rail_layers.append((words(values, "rails.under.layer", single=True)[0], positive(values, "rails.under.width")))
 
     tracks = {}
-    for layer, table in values.get("tracks").items():
-        tracks[layer] = {d: values.numbers(f"tracks.{layer}.{d}", 2) for d in table}
+    table = values.get("tracks")
+    if not isinstance(table, dict):
+        raise InputError(f"{path}: tracks is not a table")
+    for layer, directions in table.items():
+        if not isinstance(directions, dict) or not directions or set(directions) - {"X", "Y"}:
+            raise InputError(f"{path}: tracks.{layer} is not a table of X and Y")
+        tracks[layer] = {d: values.numbers(f"tracks.{layer}.{d}", 2) for d in directions}
+        if any(pitch <= 0 for _, pitch in tracks[layer].values()):
+            raise InputError(f"{path}: tracks.{layer} has a pitch that is not positive")
 
     tap_cells = {}
     for name in optional(values, "tap_cells") or {}:
@@ -212,32 +238,35 @@ def build(values, path):
         tap_cells[name] = TapCell(name, implants, taps)
 
     cuts = {}
-    for cut, between in (optional(values, "lef.cuts") or {}).items():
-        if not isinstance(between, list) or len(between) != 2:
+    table = optional(values, "lef.cuts") or {}
+    if not isinstance(table, dict):
+        raise InputError(f"{path}: lef.cuts is not a table")
+    for cut in table:
+        between = words(values, f"lef.cuts.{cut}")
+        if len(between) != 2:
             raise InputError(f"{path}: lef.cuts.{cut} does not name two layers")
         cuts[cut] = tuple(between)
 
-    pin_layers = values.get("pins.layer")
     template = Template(
         path=path,
-        name=values.get("name"),
-        grid=values.number("grid"),
+        name=words(values, "name", single=True)[0],
+        grid=positive(values, "grid"),
         lef_files=file_list(values, "files.lef", folder),
         gds_files=file_list(values, "files.gds", folder),
         layers=layers,
         label_layers=label_layers,
-        routing=list(values.get("lef.routing")),
+        routing=words(values, "lef.routing"),
         cuts=cuts,
-        well_layers=list(optional(values, "lef.wells") or []),
+        well_layers=words(values, "lef.wells") if optional(values, "lef.wells") is not None else [],
         sites=sites,
         row_site=row_site,
-        boundary=values.get("row.boundary"),
+        boundary=words(values, "row.boundary", single=True)[0],
         rail_layers=rail_layers,
-        pin_layers=[pin_layers] if isinstance(pin_layers, str) else list(pin_layers),
-        vertical_tracks=list(values.get("pins.vertical_tracks")),
-        horizontal_tracks=list(values.get("pins.horizontal_tracks")),
+        pin_layers=words(values, "pins.layer", single=True),
+        vertical_tracks=words(values, "pins.vertical_tracks"),
+        horizontal_tracks=words(values, "pins.horizontal_tracks"),
         tracks=tracks,
-        access_size=values.number("pins.access_size"),
+        access_size=positive(values, "pins.access_size"),
         nwell_overhang=values.number("nwell.overhang"),
         tap_cells=tap_cells,
     )
