@@ -54,10 +54,11 @@ finding is missing, a cell is empty, or a named row or test does not exist.
      - low
      - ``make test`` runs in stages, each a separate recipe line that stops the run with
        the stage's exit code, central cells first. The routed block (``make block``)
-       follows the views, characterisation and tests of the central cells and comes before
-       signoff. Stage 3 (other cells and the QA kit) does not exist yet.
-     - ``tests/test_stage.py::test_failing_command_keeps_its_exit_code``,
-       ``brief:stage:other-cells``
+       follows the views, characterisation and tests of the central cells. The
+       other-cells stage comes after the block and before signoff. It holds the QA kit
+       on sr16 and on the kit libraries, and no other cell is drawn yet.
+     - ``tests/test_stage.py::test_failing_command_keeps_its_exit_code``, the stage
+       order in ``make test`` as CI runs it
    * - DR-4
      - If FA2 of sr16_cmpr42_1 takes X4 and CIN on inputs that are symmetric in the
        circuit, a layout with the two swapped has the same graph and arcs, so LVS matches
@@ -91,21 +92,33 @@ finding is missing, a cell is empty, or a named row or test does not exist.
        junction with a tap.
      - medium
      - The template states the tap cell's own bands (``doc/template.md``,
-       ``templates/sr16.toml``), and sr16_tap_1 is drawn with them. The test holds the
-       bands equal in ``templates/sr16.toml`` and ``layout/template.tcl`` and checks that
-       each tap lies in the implant of its own well. It does not read
-       ``doc/template.md``. The QA wells check that judges drawn bands is not built.
-     - ``tests/test_template.py::test_tap_bands``, signoff's drc and abutment in CI's
-       ``signoff run signoff/sr16.toml``, ``brief:qa:wells``
+       ``templates/sr16.toml``), and sr16_tap_1 is drawn with them. The template test
+       holds the bands equal in ``templates/sr16.toml`` and ``layout/template.tcl`` and
+       checks that each tap lies in the implant of its own well. It does not read
+       ``doc/template.md``. The QA wells check judges a tap cell by its own bands and tap
+       diffusions, and the kit templates state the bands of the kits' taps the same way.
+       The abutment check, where a tap meets its neighbours, is not built.
+     - ``tests/test_template.py::test_tap_bands``,
+       ``tests/test_qa_checks.py::test_tap_band_edge``,
+       ``tests/test_qa_checks.py::test_tap_diffusion_moved``,
+       ``tests/test_qa_kits.py::test_kit_tap_judged_by_its_own_bands``, signoff's drc and
+       abutment in CI's ``signoff run signoff/sr16.toml``, ``brief:qa:abutment``
    * - DR-8
      - In sky130_fd_sc_hd ten cells have no boundary shape, seven are two rows high and
        four use unithddbl, and in sky130_fd_sc_hdll every cell sits below two wrapper
        cells, so reading top cells checks none of the 332 macros and reports nothing.
      - high
      - The QA kit finds cells by LEF name at any depth and flattens them, reports a
-       missing boundary as a lef finding, checks other sites against their own site, and
-       a test asserts that 437 and 332 cells are checked. The kit is not built yet.
-     - ``brief:qa:templates``, ``brief:qa:lef``
+       missing boundary as a lef finding and takes the cell at its LEF SIZE, checks a
+       cell on another site against that site and lists it, and lists GDS cells with no
+       LEF macro as not checked. The tests run the kit on both kit libraries and compare
+       its counts with their own reading of the LEF and GDS.
+     - ``tests/test_qa_kits.py::test_every_kit_cell_checked``,
+       ``tests/test_qa_kits.py::test_hd_cells_with_no_boundary``,
+       ``tests/test_qa_kits.py::test_hd_double_height_cells``,
+       ``tests/test_qa_kits.py::test_hdll_double_height_muxes``,
+       ``tests/test_qa_kits.py::test_kit_cells_not_in_lef``,
+       ``tests/test_qa_inputs.py::test_macro_below_a_wrapper_cell``
    * - DR-9
      - Pin B of a GDI AND draws 0.40 fF with A = 0 and 3.96 fF with A = 1, so a
        capacitance taken at one side state understates the load tenfold, and a block
@@ -167,8 +180,12 @@ finding is missing, a cell is empty, or a named row or test does not exist.
      - medium
      - Studies run their samples inside one ngspice process as targets outside
        ``make test``, with reports that name their run, and each fault has a narrow build
-       and a narrow command. No study and no fault is built yet.
-     - ``brief:study:*``, ``brief:fault:*``
+       and a narrow command. The five QA faults of step 1 rebuild only the patched
+       cell's views, or nothing where the patch is to a committed LEF, and run one QA
+       check on that cell. signoff's faults check took 12 s for all five (``signoff run
+       signoff/sr16.toml --only faults`` on commit cf2e60a). No study is built yet.
+     - signoff's faults check in CI's ``signoff run signoff/sr16.toml``,
+       ``brief:study:*``, ``brief:fault:*``
    * - DR-15
      - A swing bench that visits the vectors of sr16_and2_1 once in the order 00, 01, 10,
        11 changes the internal node once, so a mismatch sample whose keeper overpowers the
