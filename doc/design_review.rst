@@ -182,8 +182,8 @@ finding is missing, a cell is empty, or a named row or test does not exist.
        ``make test``, with reports that name their run, and each fault has a narrow build
        and a narrow command. The five QA faults of step 1 rebuild only the patched
        cell's views, or nothing where the patch is to a committed LEF, and run one QA
-       check on that cell. signoff's faults check took 12 s for all five (``signoff run
-       signoff/sr16.toml --only faults`` on commit cf2e60a). No study is built yet.
+       check on that cell. signoff's faults check took 13 s for all five in CI's
+       ``signoff run signoff/sr16.toml`` on commit dc5810f. No study is built yet.
      - signoff's faults check in CI's ``signoff run signoff/sr16.toml``,
        ``brief:study:*``, ``brief:fault:*``
    * - DR-15

@@ -56,6 +56,18 @@ The library therefore needs 13 to 43 times the 24 CPU-minutes of its share, and 
 
 That is 0.9 CPU-minutes against the block's share of 10. The flow runs one step after another, and ORFS's own table gives 7 to 10 s of step time in each run. The rest is the start of OpenROAD, Yosys and KLayout for every step and the ORFS makefile's own set-up, so a second core saves almost nothing on a block this small.
 
+## QA kit
+
+A run of `.ci/run` on a clean clone of commit dc5810f, on this 8-core machine, gave these stage times, as `soundrows.stage` prints them. The other-cells stage runs the QA kit on sr16 and on the whole of sky130_fd_sc_hd and sky130_fd_sc_hdll, one library after another on one core.
+
+| stage | what it held | wall | CPU |
+|---|---|---|---|
+| other-cells | the QA kit on 6 sr16 cells, 437 hd cells and 332 hdll cells | 15.0 s | 15.0 s |
+| pytest | 245 tests, 112 of them the QA kit's | 29.8 s | 37.3 s |
+| signoff | every check, the five QA faults among them (13 s of it) | 25.2 s | 77.0 s |
+
+`make qa-kits` timed the kit on every hd cell at 5.3 s of wall time and 5.2 CPU-s with `/usr/bin/time -v` on commit 9799158 (`reports/qa-sky130_fd_sc_hd.md`). These runs were not repeated under `taskset -c 0,1`. The kit is one Python process on one core.
+
 ## Budget
 
 The specification's swing rows need 400 mismatch samples in signoff's run, each in its own ngspice process with its own load of the whole model section. The reserve below takes 7 CPU-seconds a sample, from a load of 4.1 to 5.7 CPU-seconds timed on commit 0704cdd. The load measured 7.8 to 8.2 CPU-seconds on commit d51e77c, 0.8 to 1.2 CPU-seconds over the whole reserve of a sample, so the 400 samples are 5 to 8 CPU-minutes over their row before any transient runs.
@@ -66,7 +78,7 @@ The specification's swing rows need 400 mismatch samples in signoff's run, each 
 | views of every cell | 2 | 2 | measured 0.23 CPU-minutes for six cells and two extractions |
 | characterisation, 3 corners | 24 | 12 | measured 0.4 CPU-minutes for two cells, estimated 309 to 1,040 for the library |
 | block flow | 10 | 5 | measured 0.9 CPU-minutes for the row test block |
-| QA kit and pytest | 8 | 4 | architecture's share, pytest measured 0.45 CPU-minutes |
+| QA kit and pytest | 8 | 4 | architecture's share; the QA stage measured 0.25 CPU-minutes and pytest 0.62 on dc5810f |
 | signoff run: 400 swing samples | 47 | 23 | 400 x 7 CPU-seconds, below the model load measured since |
 | signoff run: logic, arcs, drawn, routed, faults | 18 | 10 | estimate, with six cells measured at 0.64 CPU-minutes |
 | total | 110 | 59 | |
