@@ -157,7 +157,7 @@ def optional(values, key):
         return None
 
 
-def read_site(values, name, row_height):
+def read_site(values, name):
     key = f"sites.{name}"
     site = Site(name, values.number(f"{key}.width"), values.number(f"{key}.height"))
     if optional(values, f"{key}.rails") is not None:
@@ -196,7 +196,7 @@ def build(values, path):
     site_names = values.get("sites")
     if not isinstance(site_names, dict) or row_site not in site_names:
         raise InputError(f"{path}: the row's site {row_site} is not in [sites]")
-    sites = {name: read_site(values, name, row_height) for name in site_names}
+    sites = {name: read_site(values, name) for name in site_names}
     row = sites[row_site]
     if abs(row.height - row_height) > 1e-9:
         raise InputError(f"{path}: site {row_site} is {row.height:g} high, the row {row_height:g}")
@@ -275,6 +275,8 @@ def build(values, path):
     named = [template.boundary, *[layer for layer, _ in rail_layers], *template.pin_layers, *template.routing]
     named += [layer for pair in cuts.values() for layer in pair] + list(cuts) + ["nwell", *row.implants]
     named += template.vertical_tracks + template.horizontal_tracks
+    named += [layer for site in sites.values() for layer in site.implants or {}]
+    named += ["tap"] if tap_cells else []
     for name in named:
         template.layer(name)
     for name in template.vertical_tracks:
