@@ -396,3 +396,15 @@ def test_obs_over_other_shapes(tmp_path, capsys, cover, bare):
         judged(run, "obs", "li1: ", f"of drawn shapes under no pin or OBS, within ({cover or 0.95:.3f}, 1.000) to (1.200, 2.000)")
     else:
         clean(run)
+
+
+@pytest.mark.parametrize("bottom, outside", [(2.50, False), (2.495, True)], ids=["inside", "one-step-below"])
+def test_body_pin_inside_the_drawn_nwell(tmp_path, capsys, bottom, outside):
+    cell = logic_cell()
+    cell.pins["VPB"] = Pin("POWER", "INOUT", {"nwell": [box(0, bottom, WIDTH, 5.44)]})
+    cell.labels["VPB"] = ("nwell", 0.69, 3.97)
+    run = qa(capsys, tmp_path, [cell], "lef")
+    if outside:
+        judged(run, "pin-well", "pin VPB on nwell reaches 0.0069 um2 outside the drawn nwell, within (0.000, 2.495) to (1.380, 2.500)")
+    else:
+        clean(run)

@@ -44,6 +44,19 @@ def run(template, cell):
                 f"GDS label {label.text} on {label.layer} at ({label.x * dbu:g}, {label.y * dbu:g}) names no LEF pin",
             )
 
+    # body pins inside the wells the GDS draws
+    for pin in macro.pins.values():
+        for layer in template.drawn_wells:
+            if layer not in pin.shapes:
+                continue
+            outside = cell.lef_region(pin.shapes[layer]) - cell.region(template.layer(layer))
+            if not outside.is_empty():
+                yield Finding(
+                    "lef", cell.name, "pin-well",
+                    f"pin {pin.name} on {layer} reaches {outside.area() * dbu * dbu:.4f} um2 outside the drawn {layer}, "
+                    f"within {describe_box(outside.bbox(), dbu)}",
+                )
+
     # OBS over every shape of the routing layers that no pin holds
     for layer in template.routing:
         drawn = cell.region(template.layer(layer))

@@ -38,6 +38,7 @@ KINDS = {
     ("lef", "size"): "a LEF SIZE that differs from the GDS boundary",
     ("lef", "site"): "a macro with no SITE, or one the template does not know",
     ("lef", "pin-label"): "a pin with no label, or a label on no shape of its layer",
+    ("lef", "pin-well"): "a body pin that reaches outside the drawn well of its layer",
     ("lef", "pin-shape"): "a LEF pin that differs from the GDS shapes connected to its label",
     ("lef", "label"): "a GDS label that names no LEF pin",
     ("lef", "obs"): "drawn routing-layer shapes under no pin or OBS",

@@ -42,6 +42,7 @@ class Template:
     routing: list
     cuts: dict
     well_layers: list
+    drawn_wells: list
     sites: dict
     row_site: str
     boundary: str
@@ -258,6 +259,7 @@ def build(values, path):
         routing=words(values, "lef.routing"),
         cuts=cuts,
         well_layers=words(values, "lef.wells") if optional(values, "lef.wells") is not None else [],
+        drawn_wells=words(values, "lef.drawn_wells") if optional(values, "lef.drawn_wells") is not None else [],
         sites=sites,
         row_site=row_site,
         boundary=words(values, "row.boundary", single=True)[0],
@@ -277,6 +279,7 @@ def build(values, path):
     named += template.vertical_tracks + template.horizontal_tracks
     named += [layer for site in sites.values() for layer in site.implants or {}]
     named += ["tap"] if tap_cells else []
+    named += template.drawn_wells
     for name in named:
         template.layer(name)
     for name in template.vertical_tracks:

@@ -95,6 +95,7 @@ min_access_points = 2
 routing = ["li1", "met1", "met2"]
 cuts = { mcon = ["li1", "met1"], via = ["met1", "met2"] }
 wells = ["nwell", "pwell"]
+drawn_wells = ["nwell"]
 
 # nwell, x from -overhang to W + overhang
 [nwell]

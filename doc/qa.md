@@ -48,13 +48,13 @@ All geometry is compared in the GDS database unit, so a difference of one manufa
 | site | A LEF SIZE or GDS boundary that is not a whole number of sites wide, or not as high as its site. |
 | rails | A rail that is missing, that does not run across the whole cell, that is narrower than stated, or that is not centred on its edge, for the met1 rail and the li1 under-rail. |
 | wells | An nwell or implant band whose edge is not at its stated y across the cell, that does not cover the cell width, or nwell or implant inside the cell outside the stated bands. For a tap cell, its own implant bands and tap diffusions. |
-| lef | SIZE against the GDS boundary, a missing boundary, a missing or unknown SITE, each pin against the GDS shapes connected to its labels, labels that name no pin, and drawn shapes of the routing layers that lie under no pin or OBS. |
+| lef | SIZE against the GDS boundary, a missing boundary, a missing or unknown SITE, each pin against the GDS shapes connected to its labels, body pins outside the drawn well, labels that name no pin, and drawn shapes of the routing layers that lie under no pin or OBS. |
 
 A track passes through a pin when a square of the access cut's size (0.17 um for mcon) centred on the track lies wholly inside the pin's shapes on the pin layer. The vertical tracks are those of li1 and met2 and the horizontal ones those of met1, and a pin needs one of each. The grid check reads the pins of the LEF, because that is what the router sees, and the lef check holds the LEF pins equal to the layout.
 
 The rails check takes, for each rail, the band of the layer that covers the whole cell width through the rail's centre line. Its width is the narrowest point across the cell, so a notch anywhere along the rail shows. The wells check measures each band the same way, from the x extent that the template gives it (the nwell from minus its overhang to the width plus its overhang, the implants from 0 to the width).
 
-The lef check follows each pin from its labels. A label on a routing layer seeds a net, and the net grows through the cut layers that the template names (mcon from li1 to met1, via from met1 to met2 and so on) with networkx. On every routing layer on which the LEF pin has shapes, the pin must equal the net's drawn shapes there. The net's shapes on other layers must lie under the OBS, as must every other drawn shape of the routing layers. The kit draws no pwell, so the pins of the body layers (nwell and pwell) are only required to carry a label.
+The lef check follows each pin from its labels. A label on a routing layer seeds a net, and the net grows through the cut layers that the template names (mcon from li1 to met1, via from met1 to met2 and so on) with networkx. On every routing layer on which the LEF pin has shapes, the pin must equal the net's drawn shapes there. The net's shapes on other layers must lie under the OBS, as must every other drawn shape of the routing layers. A body pin on a well that the GDS draws (nwell) must lie inside the drawn well. Neither sr16 nor the kit libraries draw pwell, so a pwell pin needs only its label.
 
 ## Templates
 
@@ -70,7 +70,7 @@ A template is a TOML file. `templates/sr16.toml` states the sr16 row (see [templ
 | `[rails]` | rail layer, width and centre of each supply, and the under-rail layer and width |
 | `[tracks]` | offset and pitch of the X and Y tracks of each routing layer |
 | `[pins]` | pin layer, vertical and horizontal track layers, access cut and its size |
-| `[lef]` | routing layers, the cut joining each pair, and the body layers |
+| `[lef]` | routing layers, the cut joining each pair, the body layers, and those of them that the GDS draws |
 | `[nwell]`, `[implants]` | the row's bands as y pairs, and the nwell's side overhang |
 | `[tap_cells.NAME]` | a tap cell's own implant bands and tap diffusions |
 
