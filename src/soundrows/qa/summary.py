@@ -82,7 +82,12 @@ def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if result.returncode != 0:
         raise InputError("git rev-parse failed: " + result.stderr.strip())
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    # Leave out the reports themselves, which the shell opens before this runs
+    dirty = subprocess.run(
+        ["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"],
+        capture_output=True,
+        text=True,
+    )
     return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
