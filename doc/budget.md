@@ -66,7 +66,7 @@ A run of `.ci/run` on a clean clone of commit dc5810f, on this 8-core machine, g
 | pytest | 245 tests, 112 of them the QA kit's | 29.8 s | 37.3 s |
 | signoff | every check, the five QA faults among them (13 s of it) | 25.2 s | 77.0 s |
 
-`make qa-kits` timed the kit on every hd cell at 5.3 s of wall time and 5.2 CPU-s with `/usr/bin/time -v` on commit 9799158 (`reports/qa-sky130_fd_sc_hd.md`). These runs were not repeated under `taskset -c 0,1`. The kit is one Python process on one core.
+`make qa-kits` timed the kit on every hd cell at 6.9 s of wall time and 6.9 CPU-s with `/usr/bin/time -v` on commit d59f089 (`reports/qa-sky130_fd_sc_hd.md`), and three more runs of the same command on that commit took 6.5 to 7.4 s. About a quarter of it goes to joining each cell's nets through its cuts for the lef check. These runs were not repeated under `taskset -c 0,1`. The kit is one Python process on one core.
 
 ## Budget
 
