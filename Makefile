@@ -134,7 +134,8 @@ qa-kits: venv
 		PDK_ROOT=$(PDK_ROOT) /usr/bin/time -v -o build/qa/$$lib.time $(VENV)/bin/sound-rows qa templates/$$lib.toml > build/qa/$$lib.txt 2>&1; \
 		code=$$?; [ $$code -le 1 ] || { tail -n 5 build/qa/$$lib.txt; exit 1; }; \
 		$(VENV_PYTHON) -m soundrows.qa.summary build/qa/$$lib/findings.json build/qa/$$lib.time \
-			--command "/usr/bin/time -v $$command" > reports/qa-$$lib.md || exit 1; \
+			--command "/usr/bin/time -v $$command" > build/qa/$$lib.md || exit 1; \
+		cp build/qa/$$lib.md reports/qa-$$lib.md; \
 		echo "qa-kits: wrote reports/qa-$$lib.md"; \
 	done
 

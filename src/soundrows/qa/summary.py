@@ -82,7 +82,7 @@ def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if result.returncode != 0:
         raise InputError("git rev-parse failed: " + result.stderr.strip())
-    # Leave out the reports themselves, which the shell opens before this runs
+    # Leave out the reports folder, whose files make qa-kits replaces one by one
     dirty = subprocess.run(
         ["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"],
         capture_output=True,
