@@ -30,7 +30,7 @@ CHAR_SOURCES := $(wildcard src/soundrows/char/*.py) tech/sr16_char.toml signoff/
 view_files = $(foreach c,$(1),build/sch/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 
 .PHONY: all venv views views-central characterise block update-views test stage-views stage-qa stage-signoff \
-	signoff qa qa-kits model-load clean
+	signoff qa qa-kits studies model-load clean
 
 all: venv views characterise qa
 
@@ -138,6 +138,13 @@ qa-kits: venv
 		cp build/qa/$$lib.md reports/qa-$$lib.md; \
 		echo "qa-kits: wrote reports/qa-$$lib.md"; \
 	done
+
+# Studies, outside make test: each writes its report with the run's command and commit
+INV_2_FIRST := f9b0373
+
+studies: venv build/extracted/sr16_inv_2.spice
+	$(VENV_PYTHON) -m soundrows.sizing
+	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitside --before $(INV_2_FIRST)
 
 # Copy rebuilt views over the committed ones, after a layout or circuit change
 update-views: views characterise

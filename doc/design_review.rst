@@ -1,20 +1,26 @@
 Design review
 =============
 
-The design review of the sr16 architecture found seventeen cases, DR-1 to DR-17, and each
-was fixed in the architecture itself. The table below follows every finding into the
-project. It gives the case that fails without the fix, its severity, what the project does
-about it, and the test or run that shows the fix holding. Where nothing shows it yet, the
-last column names the row of ``signoff/pending`` that keeps it open.
+:Findings: DR-1 to DR-26
+
+The design review of the sr16 architecture, with its later rounds, numbers its findings
+from DR-1 on, and each finding was fixed in the architecture itself. The table below
+follows the findings named in the Findings field above into the project, and a finding is
+added to the field when its row is written. For each finding the table gives the case that
+fails without the fix, its severity, what the project does about it, and the test or run
+that shows the fix holding. Where nothing shows it yet, the last column names the row of
+``signoff/pending`` that keeps it open.
 
 A finding is of high severity when, left alone, it lets a broken cell or a wrong figure
 pass. It is of medium severity when it makes a check or CI fail on a sound library, or
 breaks the time budget, without letting a fault through. It is of low severity when it
 only costs time.
 
-Keys in the last column are rows of ``signoff/pending``, and file names are paths in this
-repository. ``tests/test_design_review.py`` holds the table to that, and fails when a
-finding is missing, a cell is empty, or a named row or test does not exist.
+The Findings field holds single findings (DR-5) and ranges (DR-1 to DR-25), separated by
+commas and in rising order. Keys in the last column are rows of ``signoff/pending``, and
+file names are paths in this repository. ``tests/test_design_review.py`` reads the field
+and the table, and fails when a finding of the field has no row, a row names a finding
+outside the field, a cell is empty, or a named row, test or document does not exist.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +221,119 @@ finding is missing, a cell is empty, or a named row or test does not exist.
        model load measured by ``make model-load``, and the other shares are set from what
        remains.
      - the budget in ``doc/budget.md``, ``brief:budget:2-cores``
+   * - DR-18
+     - The best that any screen can do is the whole library at three corners with a time
+       step bounded by the output edge and one swept state a timing group. sr16_cmpr42_1
+       alone then needs 2,058 sweep transients, 1,440 screen transients and 160
+       capacitance runs a corner, and the library costs about 49 CPU-minutes even if the
+       screen were free, and 70 to 80 with the five-point screen, so no screen brings
+       characterisation within its share.
+     - medium
+     - Not applied. ``doc/budget.md`` still gives characterisation a share of 24
+       CPU-minutes against an estimate of 309 to 1,040 for the library, made with the
+       present step, which follows the input ramp. The step bounded by the output edge was tried
+       once and is not in the characteriser, and the share has not been set from the
+       floor. The sweep of every side state of sr16_cmpr42_1 is named there as the other
+       large term, and the miss is written down as open.
+     - ``doc/budget.md``, ``brief:budget:2-cores``
+   * - DR-19
+     - With every stage exactly at its share on 2 cores, install, the flow and pytest
+       run on one core and signoff on 1.7 to 1.8, so the 118 CPU-minutes of the
+       architecture's earlier budget take about 68 to 78 minutes of wall time.
+     - medium
+     - ``make test`` prints the wall and CPU time of every stage, and the budget in
+       ``doc/budget.md`` has a column of wall minutes on 2 cores. That column still
+       takes the block flow, the QA kit and pytest at half their CPU-minutes, although
+       the block took 50.7 to 53.8 s of wall time for 52.1 to 54.3 CPU-s under
+       ``taskset -c 0,1`` and the QA kit runs as one process on one core. Its total of
+       59 minutes is therefore too low.
+     - ``tests/test_stage.py::test_passing_stage_reports_wall_and_cpu``,
+       ``doc/budget.md``, ``brief:budget:2-cores``
+   * - DR-20
+     - When the first cell outside the central set lands, a block routed early with the
+       central cells is not the block that signoff must judge, because signoff's routed
+       check asks for every row cell as now drawn, and no later stage routes the block
+       again.
+     - medium
+     - Not built. ``make test`` routes the block once, in its block stage before the
+       other-cells stage, and ``doc/budget.md`` counts one flow run. Every drawn cell is
+       central today, so the block holds them all. No stage after the other cells routes
+       the block again.
+     - ``brief:stage:block-every-cell``
+   * - DR-21
+     - The cause given for the 8 s load of the kit's model section, its legacy discrete
+       models, is wrong. The ss section alone in a file of its own, discrete models
+       included, loads in 0.4 s, so the time goes to the other sections of the kit's
+       file.
+     - low
+     - The characteriser copies the lines of its own section out of the kit's file and
+       leaves out the discrete models, and that load takes 0.2 CPU-s. It skips the other
+       sections and the discrete models at once, so the project's own runs can't tell
+       which of the two costs the time. The test in the last column gives the same
+       figures as the whole section for one table point and the leakage of sr16_inv_2.
+       The docstring of ``model_lines`` in ``src/soundrows/char/deck.py`` puts the time
+       on the other sections, as measured.
+     - ``tests/test_char.py::test_subset_of_the_model_section_gives_the_same_figures``
+       for the figures. The stated cause is text, and no test holds it.
+   * - DR-22
+     - A kit fill cell with a poly end 0.08 um above its bottom edge, placed N over its
+       own FS image, faces its mirror 0.16 um away across the rail, where poly.2 needs
+       0.21 um. The deck reports it, but a junction leg with windows only at the left
+       and right sides reports nothing, and the listed hd cells give no stacked marker
+       that would show the gap.
+     - high
+     - None built. The QA kit has no abutment check and no junction leg, and
+       ``make qa-kits`` writes no abutment report. No stacked fault is planted, in sr16
+       or in a copy of a kit cell.
+     - ``brief:qa:abutment``, ``brief:qa:kit-reports``, ``brief:fault:stacked_rows``
+   * - DR-23
+     - sr16 at step 3 and a listed set of 24 hd cells. The six cells of step 1 already
+       give 528 stacked placements beside 144 side-by-side pairs, the planned library
+       about 13,000, and the 24 hd cells 33,600 stacks, about 16 CPU-minutes of deck
+       time and twice the QA share. The OpenROAD pin-access run has no share at all.
+     - medium
+     - Not applied. ``doc/budget.md`` still holds the architecture's share of 8
+       CPU-minutes for the QA kit and pytest together, and neither stacked placements
+       nor the pin-access cross-check has a row there. The QA stage measured 0.25
+       CPU-minutes, with no abutment in it.
+     - ``doc/budget.md``, ``brief:qa:abutment``, ``brief:cross:access-points``,
+       ``brief:budget:2-cores``
+   * - DR-24
+     - sr16_inv_2 N over sr16_inv_2 FS at offset 0, where both VGND rails cover -0.24 to
+       0.24 um and the nsdm bands overlap by 0.38 um as the template intends, fails a
+       rule that same types meet edge to edge. Read loosely as touching, the same rule
+       passes a 0.40 um rail beside a 0.48 um one, with a 0.04 um jog that no deck rule
+       flags.
+     - high
+     - ``doc/template.md`` states that the bands of two rows overlap across a shared rail
+       and that cells side by side abut at their boundaries. No meet rule is stated for
+       each junction kind, and the abutment check that would apply one is not built. A
+       rail narrower than stated is reported by the QA rails check in the cell itself,
+       and the fault narrow_rail_neighbour plants one in sr16_fill_4 for signoff's
+       faults check.
+     - ``tests/test_qa_checks.py::test_rail_width``, signoff's faults check in CI's
+       ``signoff run signoff/sr16.toml``, ``brief:qa:abutment``,
+       ``brief:fault:narrow_rail_neighbour``
+   * - DR-25
+     - A listed set of hd cells with probec_p_8, where the deck gives 24 junction
+       markers and the junction leg 20. The four extra are m5.2 pieces of one edge pair
+       inside the leg's own markers, so a comparison box by box fails a sound list.
+     - medium
+     - None built. The QA kit has no junction leg and no listed set of kit cells, so no
+       markers are compared yet.
+     - ``brief:qa:abutment``, ``brief:qa:kit-reports``
+   * - DR-26
+     - A 0.42 um keeper pfet, whose off current at 0.15 um is only about 3 times that at
+       0.18 um at tt 25 C and ss 100 C, about equal at ss 25 C and about half at ff and
+       ss -40 C, because the models are binned by size. A leakage ratio measured on a
+       wide pfet does not hold for it.
+     - medium
+     - The device-length study sweeps single pfets and nfets over the widths the library
+       draws (0.42 to 2.52 um) at 0.15 to 0.20 um, at all five process corners and at
+       -40, 25 and 100 C, and ``doc/circuits.md`` states the length rule with its ratio
+       by width and corner. The study also found that the kit's models give other
+       figures at 0.18 um outside ngspice's HSPICE compatibility mode, so every
+       characteriser and study run now starts up as the kit's own ngspice setup does.
+     - ``make studies``, whose run and commit ``doc/sizing.md`` names,
+       ``doc/circuits.md``, ``tests/test_sizing.py``,
+       ``tests/test_char.py::test_runs_start_up_as_the_kit_does``

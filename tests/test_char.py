@@ -11,7 +11,7 @@ import pytest
 
 from soundrows.char import CharError
 from soundrows.char.__main__ import main as char_main
-from soundrows.char.deck import last_stop, model_lines, read_output, write_deck
+from soundrows.char.deck import last_stop, model_lines, read_output, spice_environment, write_deck
 from soundrows.char.estimate import counts, measured, planned_logic
 from soundrows.char.liberty import write_liberty
 from soundrows.char.logic import parse_expression, read_logic
@@ -390,6 +390,27 @@ def test_subset_of_the_model_section_gives_the_same_figures(tmp_path):
     whole = run_job(job, kit_settings, KIT_MODELS, tmp_path / "whole", whole_models=True)
     print(f"CPU {subset.cpu:.1f} s with the subset, {whole.cpu:.1f} s with the whole section")
     assert subset.results == whole.results
+
+
+def test_runs_start_up_as_the_kit_does(tmp_path):
+    # At ff, -40 C the 0.18 um pfet of sr16_inv_2 leaks 159 times more outside the kit's
+    # HSPICE compatibility mode, so every run must start in it
+    kit_settings = read_settings(ROOT / "tech" / "sr16_char.toml")
+    corner = read_corners(ROOT / "signoff" / "sr16.limits.toml")[2]
+    cell = read_cell("sr16_inv_2", ROOT / "cells/sr16_inv_2/sr16_inv_2.v", ROOT / "build/extracted/sr16_inv_2.spice",
+                     ROOT / "lef/sr16_inv_2.lef", kit_settings)
+    run_job(Job(cell, corner, "leakage", leakage_points(cell)), kit_settings, KIT_MODELS, tmp_path)
+    output = (tmp_path / "ngspice.out").read_text()
+    print((tmp_path / ".spiceinit").read_text())
+    print(next(line for line in output.splitlines() if "ompatibility mode" in line))
+    assert "Compatibility modes selected: hs a" in output
+
+
+def test_missing_kit_start_up_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fails("can't read the kit's ngspice start-up file", spice_environment, tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    fails("PDK_ROOT is not set", spice_environment, tmp_path)
 
 
 def test_section_missing_from_the_model_library_fails(tmp_path):

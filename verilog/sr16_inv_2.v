@@ -18,7 +18,7 @@ module sr16_inv_2 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.0963, 0.0671);
+        (A -=> Y) = (0.1055, 0.0667);
     endspecify
 
 endmodule

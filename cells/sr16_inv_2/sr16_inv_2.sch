@@ -25,8 +25,8 @@ C {devices/iopin.sym} 460 -200 0 0 {name=p4 lab=VPB}
 C {devices/iopin.sym} 500 -260 0 0 {name=p5 lab=VPWR}
 C {devices/opin.sym} 500 -130 0 0 {name=p6 lab=Y}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MN
-W=1.3
-L=0.15
+W=1.45
+L=0.16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -39,8 +39,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP
-W=2
-L=0.15
+W=2.52
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

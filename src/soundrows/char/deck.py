@@ -1,5 +1,6 @@
 """ngspice decks for one job, and what they print"""
 
+import os
 import re
 from pathlib import Path
 
@@ -17,6 +18,33 @@ FIGURES = {
     "capacitance": ("stop", "charge"),
     "leak": ("power",),
 }
+
+
+def kit_init():
+    """Commands of the kit's ngspice start-up file, libs.tech/ngspice/spinit under PDK_ROOT"""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set, so the kit's ngspice start-up file can't be found")
+    text = read_text(Path(root) / "sky130A" / "libs.tech" / "ngspice" / "spinit", "kit's ngspice start-up file")
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if not any(line.startswith("set ngbehavior=") for line in lines):
+        raise CharError("the kit's ngspice start-up file sets no ngbehavior")
+    return lines
+
+
+def spice_environment(folder):
+    """Environment of an ngspice run in FOLDER that starts up as the kit's own setup does
+
+    The kit's models are written for ngspice's HSPICE compatibility mode, and outside it some
+    bins give other figures: a 2.52/0.18 um pfet_01v8 at ff, -40 C and 1.95 V leaks 2.78 pA
+    instead of 0.0175 pA. ngspice reads .spiceinit from SPICE_USERINIT_DIR before the deck.
+    """
+    folder = Path(folder)
+    try:
+        (folder / ".spiceinit").write_text("\n".join(kit_init()) + "\n")
+    except OSError as error:
+        raise CharError(f"{folder}: can't write .spiceinit: {error.strerror}") from None
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())}
 
 
 def kind_of(point):
@@ -37,9 +65,11 @@ def number(value):
 def model_lines(models, process, whole=False):
     """The lines of one process section of the kit's model library
 
-    Leave out the legacy discrete models under corners/ and rescap/ unless WHOLE is set: they
-    take nearly all of the 8 s that a load of the section costs, and define neither
-    nfet_01v8 nor pfet_01v8. A cell that uses another device then fails to load.
+    Write the section's own lines, with each include made absolute, instead of a .lib call,
+    because ngspice reads the file's other sections too on a .lib call, which costs 8 to 12 s.
+    Leave out the legacy discrete models under corners/ and rescap/ as well unless WHOLE is
+    set: they define neither nfet_01v8 nor pfet_01v8, so a cell that uses another device
+    fails to load.
     """
     models = Path(models)
     if whole:

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from soundrows.char import CharError
-from soundrows.char.deck import read_output, write_deck
+from soundrows.char.deck import read_output, spice_environment, write_deck
 from soundrows.char.plan import (
     Job,
     capacitance_points,
@@ -55,6 +55,7 @@ def run_job(job, settings, models, folder, whole_models=False, started=None):
     try:
         folder.mkdir(parents=True, exist_ok=True)
         deck.write_text(write_deck(job, settings, models, whole_models))
+        environment = spice_environment(folder)
         stream = open(output, "w")
     except OSError as error:
         raise CharError(f"{job.label}: can't write in {folder}: {error.strerror}") from None
@@ -63,7 +64,7 @@ def run_job(job, settings, models, folder, whole_models=False, started=None):
     with stream:
         try:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                       stderr=subprocess.STDOUT)
+                                       stderr=subprocess.STDOUT, env=environment)
         except OSError as error:
             raise CharError(f"{job.label}: can't start ngspice: {error.strerror}") from None
         if started:

@@ -4,10 +4,11 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
+
+from soundrows import provenance
 
 from .errors import InputError
 
@@ -79,16 +80,11 @@ def read_time(path):
 
 
 def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise InputError("git rev-parse failed: " + result.stderr.strip())
     # Leave out the reports folder, whose files make qa-kits replaces one by one
-    dirty = subprocess.run(
-        ["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"],
-        capture_output=True,
-        text=True,
-    )
-    return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    try:
+        return provenance.commit(leave_out=["reports"])
+    except provenance.ProvenanceError as error:
+        raise InputError(str(error)) from None
 
 
 def write(data, time, command, made_on, cores):

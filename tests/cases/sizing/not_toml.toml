@@ -1,0 +1,2 @@
+[inverter
+cell = "sr16_inv_2"
