@@ -24,7 +24,7 @@ from soundrows.sizing.length import (
 )
 from soundrows.sizing.kitside import growth
 from soundrows.sizing.kitside import main as kitside_main
-from soundrows.sizing.report import replace_section
+from soundrows.sizing.report import figure_row, replace_section
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -334,3 +334,13 @@ def test_growth_against_the_first_drawing():
     print(growth({"capacitance": 6.0}, {"capacitance": 4.8}, "capacitance"))
     assert growth({"capacitance": 6.0}, {"capacitance": 4.8}, "capacitance") == "25.0%"
     assert growth({"energy": 4.8}, {"energy": 6.0}, "energy") == "-20.0%"
+
+
+def test_rows_away_from_the_typical_corner_are_not_judged():
+    chosen = figures(6e-15)
+    other = figures(5e-15, leak_high=1e-9)
+    print(figure_row(other, None, chosen))
+    print(figure_row(other, REFERENCE, chosen))
+    assert figure_row(other, None, chosen).endswith("|  |")
+    assert figure_row(other, REFERENCE, chosen).endswith("| misses leak_high |")
+    assert figure_row(chosen, None, chosen).endswith("| chosen |")

@@ -19,8 +19,13 @@ def percent(new, old):
 
 def figure_row(figures, reference, chosen):
     sizes = figures.sizes
-    missed = misses(figures, reference) if reference else []
-    verdict = "chosen" if figures is chosen else ("meets" if not missed else "misses " + ", ".join(missed))
+    if figures is chosen:
+        verdict = "chosen"
+    elif reference is None:
+        verdict = ""
+    else:
+        missed = misses(figures, reference)
+        verdict = "misses " + ", ".join(missed) if missed else "meets"
     return (f"| {sizes.pfet_length:g} | {sizes.pfet_width:g} | {sizes.nfet_length:g} | {sizes.nfet_width:g} "
             f"| {figures.leak_low * PW:.3g} | {figures.leak_high * PW:.3g} "
             f"| {figures.cell_rise * PS:.1f} | {figures.cell_fall * PS:.1f} "

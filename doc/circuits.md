@@ -4,7 +4,7 @@ The sr16 logic cells are static CMOS gates, and the arithmetic cells to come add
 
 ## Device lengths
 
-Draw every logic device at the length in this table. A logic device is one in a CMOS gate or in a restoring inverter, which is off in some input state. The pass devices and keepers of the GDI and pass-transistor networks have their own sizing study.
+Draw every logic device at the length in this table. A logic device is one in a CMOS gate or in a restoring inverter that is off in some input state. The pass devices and keepers of the GDI and pass-transistor networks have their own sizing study.
 
 | device | width | length |
 |---|---|---|
@@ -12,3 +12,25 @@ Draw every logic device at the length in this table. A logic device is one in a 
 | nfet_01v8 | 0.84 um and wider | 0.16 um |
 | nfet_01v8 | below 0.84 um | 0.15 um |
 
+The rule comes from the device-length study in [sizing.md](sizing.md). The figures below are from its run on commit @RUN@, with the gate and source of each device at one rail and its drain at the other, at 1.8 V.
+
+A pfet_01v8 at the minimum length of 0.15 um leaks far more than the kit's cells, which reach their leakage with pfet_01v8_hvt, a device that sr16 does not use. From 0.64 um up, a pfet at 0.18 um leaks 5.9 to 372 times less than at 0.15 um at 25 C and 100 C over all five process corners, and never more at -40 C. At tt and 25 C its on current is 20 to 24% lower, and the tall row has the room to give that back as width. In sr16_inv_2 this brings the leakage with A high from 667 pW to 3.5 pW, against 7.9 pW for sky130_fd_sc_hd__inv_2.
+
+The ratio is a property of the wide model bins and does not carry over to narrow pfets, because the models are binned at 0.55 and 1.0 um. At 0.42 um the 0.18 um device leaks 2.9 times less at tt 25 C and 2.7 to 5.2 times less at 100 C, but more at -40 C on four corners and at ss and sf 25 C. There it leaks at most 4 pA, where the 0.15 um device leaks up to 3 pA, so the loss is small against the gain at 100 C. Narrow pfets therefore follow the same rule.
+
+An nfet_01v8 leaks two to three orders less than a pfet of its width, but the nfet of the first sr16_inv_2 (1.3/0.15 um) still leaked 0.70 pW with A low against 0.55 pW for the kit cell. From 0.84 um up, an nfet at 0.16 um leaks 1.0 to 3.2 times less than at 0.15 um at every corner and temperature, for about 5% less on current. Below 0.84 um the longer nfet gains little (a 0.42 um device at most 2.2 times) or leaks more (a 0.55 um device up to 1.9 times at 25 C), so narrow nfets stay at 0.15 um.
+
+### Binning and the kit's ngspice mode
+
+The kit's models are written for ngspice's HSPICE compatibility mode, which the kit's own ngspice start-up file selects (`set ngbehavior=hsa`). Outside it, some bins give other figures: a 2.52/0.18 um pfet at ff, -40 C and 1.95 V leaks 2.78 pA, and in the kit's mode 0.0175 pA, which is also 160 times less than at 0.1795 um. The characteriser and the studies therefore start every ngspice run with the kit's start-up lines, as signoff does. At -40 C every figure of this kind is a few pA or less, so no rule above rests on it.
+
+### Cells
+
+| cell | pfet | nfet |
+|---|---|---|
+| sr16_inv_2 | 2.52/0.18 um | 1.45/0.16 um |
+| sr16_tie_1 | 1.0/0.15 um | 0.65/0.15 um |
+
+sr16_inv_2's pfet is the widest that its 3-site cell can hold in one finger, between 0.18 um inside the nwell edge and the gate end cap below the next row's mirrored poly. At 0.18 um it can't give back the first drawing's rise delay in full. The rise delay is 7% longer than the first drawing's, and still 3.4% below the kit cell's. The nfet width gives back the first drawing's fall delay. The input capacitance grew by 24% and the energy a cycle by 16 to 18% ([inv_2.md](inv_2.md)).
+
+The rule does not reach sr16_tie_1. Its pfet drives HI with its gate on LO, and its nfet drives LO with its gate on HI, so each device is on in every state and neither has an off state to leak through.
