@@ -16,7 +16,7 @@ from soundrows.char.plan import read_corners, read_settings
 from soundrows.char.run import cores
 from soundrows.provenance import ProvenanceError, commit
 from soundrows.sidebyside import SideBySideError, condition_key, read_column
-from soundrows.sizing import SizingError, devices
+from soundrows.sizing import STUDY_OUTPUTS, SizingError, devices
 from soundrows.sizing.length import Runner, choose, nearest, read_study, sweep
 from soundrows.sizing.report import replace_section, section
 
@@ -76,7 +76,7 @@ def main(argv=None):
         runner = Runner(study, settings, models, root / "build" / "extracted" / f"{cell}.spice",
                         root / "cells" / cell / f"{cell}.v", root / "lef" / f"{cell}.lef", root / arguments.work)
         limits = reference(study)
-        made_on = commit(root, leave_out=[arguments.document])
+        made_on = commit(root, leave_out=[arguments.document, *STUDY_OUTPUTS])
 
         print(f"sizing: {cell} over {len(study.pfet_lengths)} pfet and {len(study.nfet_lengths)} nfet lengths "
               f"at {len(corners)} corners with {arguments.jobs} processes", flush=True)
