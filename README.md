@@ -43,11 +43,19 @@ make test   # the test stages, ending with signoff run signoff/sr16.toml
 
 The tables follow the kit's conventions: seven input slews by seven loads, delays at 50% of VDD, slews from 20% to 80%, a straight-ramp input, and ns, pF, pJ and nW. An arc whose sense depends on the other inputs gets one timing group for each sense, with a `when` condition. Each table holds the slowest side state that its `when` allows, and every side state is first run at the table's four corners and its centre to find the states to sweep. An input's capacitance is the charge it draws over its swing, the largest over the side states. Internal energy is what the supply gives beyond leakage, less the load's C V^2 on a rising output. The largest time step is the full input ramp over 50, at most 5 ps.
 
+Every ngspice run starts with the lines of the kit's own start-up file (`libs.tech/ngspice/spinit` under `$PDK_ROOT`), which select ngspice's HSPICE compatibility mode. The kit's models are written for that mode, and outside it some model bins give other figures (see [doc/circuits.md](doc/circuits.md)).
+
 Each ngspice process loads the models once, with one thread, and a pool runs as many processes as there are usable cores. A process loads only the continuous part of the kit's model section (parameters, FETs, diodes, bipolars, resistors and capacitors), which takes about 0.2 s instead of 8 s and gives the same figures, because the legacy discrete models that it leaves out define neither nfet_01v8 nor pfet_01v8. A cell that uses another device fails to load.
 
 `python -m soundrows.char.specify` writes each cell's Verilog model from its behavioural model in `cells/` with a specify block, taking each delay from the centre entry of the typical corner's table. `python -m soundrows.char.estimate` estimates the CPU time of the whole planned library from the last run's `build/char/summary.json` (see [doc/budget.md](doc/budget.md)).
 
 CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with an empty home folder and prints `signoff/pending`.
+
+## Studies
+
+`make studies` runs the device-length study of sr16_inv_2 (`python -m soundrows.sizing`), which writes its section of [doc/sizing.md](doc/sizing.md), and sets sr16_inv_2 beside sky130_fd_sc_hd__inv_2 from both Liberty files (`python -m soundrows.sizing.kitside`, [doc/inv_2.md](doc/inv_2.md)). Each report names the command and commit that made it. CI does not rerun the studies, so rerun them and commit the reports after you change a cell they cover. The device lengths that follow from the study are stated in [doc/circuits.md](doc/circuits.md).
+
+`python -m soundrows.sidebyside` sets any cells from Liberty files side by side at the table point nearest a given input slew and load.
 
 ## QA kit
 

@@ -12,7 +12,7 @@ Draw every logic device at the length in this table. A logic device is one in a 
 | nfet_01v8 | 0.84 um and wider | 0.16 um |
 | nfet_01v8 | below 0.84 um | 0.15 um |
 
-The rule comes from the device-length study in [sizing.md](sizing.md). The figures below are from its run on commit @RUN@, with the gate and source of each device at one rail and its drain at the other, at 1.8 V.
+The rule comes from the device-length study in [sizing.md](sizing.md). The figures below are from its run on commit 74ceb8a, with the gate and source of each device at one rail and its drain at the other, at 1.8 V.
 
 A pfet_01v8 at the minimum length of 0.15 um leaks far more than the kit's cells, which reach their leakage with pfet_01v8_hvt, a device that sr16 does not use. From 0.64 um up, a pfet at 0.18 um leaks 5.9 to 372 times less than at 0.15 um at 25 C and 100 C over all five process corners, and never more at -40 C. At tt and 25 C its on current is 20 to 24% lower, and the tall row has the room to give that back as width. In sr16_inv_2 this brings the leakage with A high from 667 pW to 3.5 pW, against 7.9 pW for sky130_fd_sc_hd__inv_2.
 

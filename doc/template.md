@@ -123,11 +123,11 @@ sr16::pwell
 sr16::implants
 
 # output column across both drains
-sr16::rect locali 0.72 0.36 1.235 5.10
+sr16::rect locali 0.73 0.36 1.235 5.18
 
 sr16::supply_ports
 sr16::pin A locali 0.145 2.04 0.55 2.72 signal input
-sr16::pin Y locali 0.72 0.36 1.235 5.10 signal output
+sr16::pin Y locali 0.73 0.36 1.235 5.18 signal output
 ```
 
 A tap cell script is the same except that it calls sr16::tap_bands in place of sr16::implants. After a layout change, run `make update-views` and commit the new abstract in lef/.
