@@ -85,4 +85,4 @@ The specification's swing rows need 400 mismatch samples in signoff's run, each 
 
 The budget is not met. Characterisation of the planned library alone is estimated at 309 to 1,040 CPU-minutes against its 24, and the swing samples need more than their 47. The gap stays open as `brief:budget:2-cores`.
 
-`make studies` is outside CI and has no share. On commit 74ceb8a on 8 cores it took 59 s of wall time and 2.3 CPU-minutes, of which the device-length study took 24 s and 87 CPU-s and the rest went to reading the kit's Liberty files for [inv_2.md](inv_2.md).
+`make studies` is outside CI and has no share. Under `time` on commit 2038dca, on 8 cores, it took 59 s of wall time and 2.3 CPU-minutes, and most of what the device-length study did not use went to reading the kit's Liberty files for [inv_2.md](inv_2.md). The study's own run on commit 74ceb8a, which [sizing.md](sizing.md) records, took 24 s and 87 CPU-s.
