@@ -248,7 +248,7 @@ def test_device_output_is_read():
     ("devices_off_above_on.out", "no less than its on current"),
     ("devices_zero.out", "off current is 0 A"),
     ("devices_unknown.out", "no device 2"),
-    ("devices_aborted.out", "ngspice: run simulation"),
+    ("devices_aborted.out", "ngspice: doAnalyses: TRAN:  Timestep too small"),
 ])
 def test_broken_device_output_fails(case, expected):
     with pytest.raises(SizingError, match=expected) as error:

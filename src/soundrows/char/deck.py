@@ -231,15 +231,15 @@ def leak_commands(leak, cell, corner, settings):
     ]
 
 
-def read_output(text, job, tries):
-    """Figures of every point of JOB from ngspice's output, or CharError"""
-    label = job.label
+def marked_lines(text, label, error=CharError):
+    """The marked lines of ngspice's output before the end mark, and whether the end mark came
+
+    Raise ERROR on any line that shows a failed run.
+    """
     for line in text.splitlines():
         if FAILURES.match(line):
-            raise CharError(f"{label}: ngspice: {line.strip()}")
-
-    expected = {point.key: point for point in job.points}
-    results = {}
+            raise error(f"{label}: ngspice: {line.strip()}")
+    lines = []
     done = False
     for line in text.splitlines():
         if not line.startswith(MARK):
@@ -247,6 +247,18 @@ def read_output(text, job, tries):
         if line.strip() == DONE:
             done = True
             continue
+        lines.append(line)
+    return lines, done
+
+
+def read_output(text, job, tries):
+    """Figures of every point of JOB from ngspice's output, or CharError"""
+    label = job.label
+    lines, done = marked_lines(text, label)
+
+    expected = {point.key: point for point in job.points}
+    results = {}
+    for line in lines:
         words = line.split()
         if len(words) < 3:
             raise CharError(f"{label}: can't read {line.strip()!r}")

@@ -1,19 +1,14 @@
 """Off and on current of single transistors by width, length, corner and temperature"""
 
-import re
-from concurrent.futures import ThreadPoolExecutor
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from soundrows.char import CharError
-from soundrows.char.deck import model_lines, spice_environment
+from soundrows.char.deck import DONE, MARK, NUMBER, marked_lines, model_lines, spice_environment
 from soundrows.sizing import SizingError
 
-MARK = "@@"
-DONE = f"{MARK} done"
-FAILURES = re.compile(r"^\s*(error\b|.*\baborted\b|.*singular matrix)", re.I)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 MODELS = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8"}
 
 # Source and drain extent beside the gate, as the cells draw it (licon, its spacing to the gate
@@ -86,17 +81,9 @@ def write_deck(devices, condition, models, gmin):
 
 def read_output(text, devices, label):
     """{(state, index): current in A} of every device, or SizingError"""
-    for line in text.splitlines():
-        if FAILURES.match(line):
-            raise SizingError(f"{label}: ngspice: {line.strip()}")
+    lines, done = marked_lines(text, label, SizingError)
     currents = {}
-    done = False
-    for line in text.splitlines():
-        if not line.startswith(MARK):
-            continue
-        if line.strip() == DONE:
-            done = True
-            continue
+    for line in lines:
         words = line.split()
         if len(words) != 4 or words[1] not in ("off", "on") or not words[2].isdigit():
             raise SizingError(f"{label}: can't read {line.strip()!r}")
@@ -123,28 +110,38 @@ def read_output(text, devices, label):
     return currents
 
 
-def run(devices, condition, models, gmin, folder):
-    """Off and on current of each device at CONDITION, from one ngspice process in FOLDER"""
+def run_deck(deck, folder, name, label):
+    """Output of ngspice on the text DECK, run in FOLDER as NAME.sp with the kit's start-up lines"""
     folder = Path(folder)
-    label = f"devices/{condition.name}"
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(write_deck(devices, condition, models, gmin))
+        (folder / f"{name}.sp").write_text(deck)
         environment = spice_environment(folder)
+        stream = open(folder / f"{name}.out", "w")
     except CharError as error:
         raise SizingError(f"{label}: {error}") from None
     except OSError as error:
         raise SizingError(f"{label}: can't write in {folder}: {error.strerror}") from None
 
-    with open(folder / "ngspice.out", "w") as stream:
+    with stream:
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
                                     stderr=subprocess.STDOUT, env=environment)
         except OSError as error:
             raise SizingError(f"{label}: can't start ngspice: {error.strerror}") from None
     if result.returncode != 0:
-        raise SizingError(f"{label}: ngspice exited with {result.returncode} (see {folder / 'ngspice.out'})")
-    currents = read_output((folder / "ngspice.out").read_text(errors="replace"), devices, label)
+        raise SizingError(f"{label}: ngspice exited with {result.returncode} (see {folder / name}.out)")
+    return (folder / f"{name}.out").read_text(errors="replace")
+
+
+def run(devices, condition, models, gmin, folder):
+    """Off and on current of each device at CONDITION, from one ngspice process in FOLDER"""
+    label = f"devices/{condition.name}"
+    try:
+        deck = write_deck(devices, condition, models, gmin)
+    except CharError as error:
+        raise SizingError(f"{label}: {error}") from None
+    currents = read_output(run_deck(deck, folder, "deck", label), devices, label)
     return {devices[index]: {state: currents[(state, index)] for state in ("off", "on")}
             for index in range(len(devices))}
 

@@ -3,26 +3,21 @@
 import itertools
 import math
 import re
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from soundrows.char import CharError
-from soundrows.char.deck import model_lines, node, spice_environment
+from soundrows.char.deck import DONE, MARK, NUMBER, marked_lines, model_lines, node
 from soundrows.char.plan import Job, capacitance_points, edge_points, read_cell
 from soundrows.char.run import run_job
 from soundrows.char.tables import edge_figures, pin_capacitance, point_figures
 from soundrows.sizing import SizingError
-from soundrows.sizing.devices import MODELS
+from soundrows.sizing.devices import MODELS, run_deck
 
 INSTANCE = re.compile(r"^(X\S*\s+(?:\S+\s+){4})(sky130_fd_pr__[np]fet_01v8)(\s.*)$", re.I | re.M)
 SIZE = re.compile(r"\b(w|l|ad|as|pd|ps)=(\S+)", re.I)
-MARK = "@@"
-DONE = f"{MARK} done"
-FAILURES = re.compile(r"^\s*(error\b|.*\baborted\b|.*singular matrix)", re.I)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 # Widths are searched on this grid, in um
 WIDTH_STEP = 0.01
@@ -219,17 +214,9 @@ def leakage_deck(netlist, cell, ports, corner, models, gmin):
 
 def read_leakage(text, vdd, label):
     """{A level: leakage power in W} from the leakage deck's output, or SizingError"""
-    for line in text.splitlines():
-        if FAILURES.match(line):
-            raise SizingError(f"{label}: ngspice: {line.strip()}")
+    lines, done = marked_lines(text, label, SizingError)
     power = {}
-    done = False
-    for line in text.splitlines():
-        if not line.startswith(MARK):
-            continue
-        if line.strip() == DONE:
-            done = True
-            continue
+    for line in lines:
         words = line.split()
         if len(words) != 4 or words[1] not in ("A=0", "A=1") or not all(NUMBER.fullmatch(w) for w in words[2:]):
             raise SizingError(f"{label}: can't read {line.strip()!r}")
@@ -249,25 +236,12 @@ def read_leakage(text, vdd, label):
 
 def leakage(netlist, cell, ports, corner, models, gmin, folder):
     """Leakage power of the inverter NETLIST with A low and A high, in W"""
-    folder = Path(folder)
     label = f"{cell}/{corner.name}/leakage"
     try:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "leakage.sp").write_text(leakage_deck(netlist, cell, ports, corner, models, gmin))
-        environment = spice_environment(folder)
+        deck = leakage_deck(netlist, cell, ports, corner, models, gmin)
     except CharError as error:
         raise SizingError(f"{label}: {error}") from None
-    except OSError as error:
-        raise SizingError(f"{label}: can't write in {folder}: {error.strerror}") from None
-    with open(folder / "leakage.out", "w") as stream:
-        try:
-            result = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, env=environment)
-        except OSError as error:
-            raise SizingError(f"{label}: can't start ngspice: {error.strerror}") from None
-    if result.returncode != 0:
-        raise SizingError(f"{label}: ngspice exited with {result.returncode}")
-    return read_leakage((folder / "leakage.out").read_text(errors="replace"), corner.vdd, label)
+    return read_leakage(run_deck(deck, folder, "leakage", label), corner.vdd, label)
 
 
 # Width search
