@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from soundrows.char.plan import read_corners
+from soundrows.sidebyside import nearest
 from soundrows.sizing import SizingError
 from soundrows.sizing.devices import Condition, Device, read_output, run
 from soundrows.sizing.length import (
@@ -17,7 +18,6 @@ from soundrows.sizing.length import (
     leakage,
     least_width,
     misses,
-    nearest,
     read_leakage,
     read_study,
     resize,

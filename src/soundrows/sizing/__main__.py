@@ -15,9 +15,9 @@ from soundrows.char.__main__ import cpu_seconds
 from soundrows.char.plan import read_corners, read_settings
 from soundrows.char.run import cores
 from soundrows.provenance import ProvenanceError, commit
-from soundrows.sidebyside import SideBySideError, condition_key, read_column
+from soundrows.sidebyside import SideBySideError, condition_key, nearest, read_column
 from soundrows.sizing import STUDY_OUTPUTS, SizingError, devices
-from soundrows.sizing.length import Runner, choose, nearest, read_study, sweep
+from soundrows.sizing.length import Runner, choose, read_study, sweep
 from soundrows.sizing.report import replace_section, section
 
 

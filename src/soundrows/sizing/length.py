@@ -3,6 +3,7 @@
 import itertools
 import math
 import re
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -13,6 +14,7 @@ from soundrows.char.deck import DONE, MARK, NUMBER, marked_lines, model_lines, n
 from soundrows.char.plan import Job, capacitance_points, edge_points, read_cell
 from soundrows.char.run import run_job
 from soundrows.char.tables import edge_figures, pin_capacitance, point_figures
+from soundrows.sidebyside import nearest
 from soundrows.sizing import SizingError
 from soundrows.sizing.devices import MODELS, run_deck
 
@@ -175,13 +177,6 @@ def read_study(path):
     return study
 
 
-def nearest(values, target):
-    """Index of the value nearest TARGET; on a tie the smaller value"""
-    if not values:
-        raise SizingError("no table index to choose from")
-    return min(range(len(values)), key=lambda k: (abs(values[k] - target), values[k]))
-
-
 # Leakage, from an operating point of the study's own
 
 def leakage_deck(netlist, cell, ports, corner, models, gmin):
@@ -204,7 +199,7 @@ def leakage_deck(netlist, cell, ports, corner, models, gmin):
             f"alter v_a {corner.vdd * level:g}",
             "op",
             f"let leak = {corner.vdd:g} * -i(v_vpwr)",
-            f"let out = v(y)",
+            "let out = v(y)",
             f"echo \"{MARK} A={level} $&leak $&out\"",
             "destroy all",
         ]
@@ -308,6 +303,8 @@ class Runner:
         self.model = Path(model)
         self.lef = Path(lef)
         self.work = Path(work)
+        self.lock = threading.Lock()
+        self.written = set()
         try:
             self.text = self.template.read_text()
         except OSError as error:
@@ -315,11 +312,16 @@ class Runner:
 
     def variant(self, sizes):
         folder = self.work / "variants"
-        folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{sizes.name}.spice"
         text = f"* {self.study.cell} at {sizes.name}, resized from {self.template}\n" + resize(self.text, sizes)
-        if not path.exists() or path.read_text() != text:
-            path.write_text(text)
+
+        # Write each variant once, because the corners of one size run at the same time and a
+        # rewrite would truncate the netlist under a running ngspice
+        with self.lock:
+            if path not in self.written:
+                folder.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+                self.written.add(path)
         return path
 
     def cell(self, sizes):
@@ -389,12 +391,12 @@ def restore(runner, sizes, corner, targets, passes=2):
     study = runner.study
     notes = {}
     for _ in range(passes):
-        width, delay, restored = least_width(
+        width, _, restored = least_width(
             lambda w: runner.delay(replace(sizes, pfet_width=w), corner, "cell_rise"),
             study.baseline.pfet_width, study.pfet_width_max, targets["cell_rise"])
         sizes = replace(sizes, pfet_width=width)
         notes["pfet"] = restored
-        width, delay, restored = least_width(
+        width, _, restored = least_width(
             lambda w: runner.delay(replace(sizes, nfet_width=w), corner, "cell_fall"),
             study.baseline.nfet_width, study.nfet_width_max, targets["cell_fall"])
         sizes = replace(sizes, nfet_width=width)
