@@ -18,11 +18,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 # Central cells come first in every stage
-CENTRAL_CELLS := sr16_tap_1 sr16_fill_1 sr16_fill_2 sr16_fill_4 sr16_tie_1 sr16_inv_2
+CENTRAL_CELLS := sr16_tap_1 sr16_fill_1 sr16_fill_2 sr16_fill_4 sr16_tie_1 sr16_inv_2 sr16_and2_1
 CELLS := $(CENTRAL_CELLS)
 
 # Cells with Liberty, in library order; tap and fill cells have none
-LIB_CELLS := sr16_tie_1 sr16_inv_2
+LIB_CELLS := sr16_tie_1 sr16_inv_2 sr16_and2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS := $(foreach c,$(CORNERS),build/lib/sr16__$(c).lib)
 CHAR_SOURCES := $(wildcard src/soundrows/char/*.py) tech/sr16_char.toml signoff/sr16.limits.toml
@@ -72,6 +72,16 @@ build/extracted/%.spice: build/gds/%.gds build/sch/%.spice signoff/sr16.toml
 	@mkdir -p build/log
 	@echo "extract $*"
 	@signoff extract signoff/sr16.toml $* > build/log/$*.extract.log 2>&1 \
+		|| { tail -n 20 build/log/$*.extract.log; exit 1; }
+	test -s $@
+
+# Kit cells that the studies and their tests set beside sr16 cells, extracted the same way
+KIT_EXTRACTED := build/extracted/sky130_fd_sc_hd__and2_1.spice
+
+$(KIT_EXTRACTED): build/extracted/%.spice: signoff/kitcells.toml
+	@mkdir -p build/log
+	@echo "extract $*"
+	@signoff extract signoff/kitcells.toml $* > build/log/$*.extract.log 2>&1 \
 		|| { tail -n 20 build/log/$*.extract.log; exit 1; }
 	test -s $@
 
@@ -142,9 +152,11 @@ qa-kits: venv
 # Studies, outside make test: each writes its report with the run's command and commit
 INV_2_FIRST := f9b0373
 
-studies: venv build/extracted/sr16_inv_2.spice
+studies: venv build/extracted/sr16_inv_2.spice build/extracted/sr16_and2_1.spice lef/sr16_and2_1.lef $(KIT_EXTRACTED)
 	$(VENV_PYTHON) -m soundrows.sizing
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitside --before $(INV_2_FIRST)
+	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.gdi
+	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitpair
 
 # Copy rebuilt views over the committed ones, after a layout or circuit change
 update-views: views characterise
@@ -162,7 +174,7 @@ test: venv
 	$(STAGE) signoff -- $(MAKE) --no-print-directory stage-signoff
 
 stage-views:
-	$(MAKE) --no-print-directory -j $(JOBS) views-central $(foreach c,$(LIB_CELLS),build/extracted/$(c).spice)
+	$(MAKE) --no-print-directory -j $(JOBS) views-central $(foreach c,$(LIB_CELLS),build/extracted/$(c).spice) $(KIT_EXTRACTED)
 
 stage-qa: qa $(foreach lib,$(QA_KITS),qa-kit-$(lib))
 

@@ -80,9 +80,13 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - high
      - Every node that reaches a restorer is degraded on one side only, restorers are
        skewed and kept, each node has a level budget at tt, ss 100 C and ss -40 C, and the
-       sizing study runs at both ss temperatures. No GDI cell is drawn yet.
-     - ``brief:cell:sr16_and2_1``, ``brief:circuits``, ``brief:study:sizing``,
-       ``sr16:spec:and2_1_*``
+       sizing study runs at both ss temperatures. sr16_and2_1 is the first GDI cell. Its
+       node gdi is degraded only high, its restorer is skewed low and kept by a pfet, and
+       ``doc/circuits.md`` holds its level budget from the sizing study. sr16_ha_1 and
+       sr16_fagdi_1 are not drawn yet.
+     - the rows and2_1_high, and2_1_low and and2_1_mismatch in CI's
+       ``signoff run signoff/sr16.toml``, ``doc/circuits.md``, ``brief:circuits``,
+       ``brief:study:sizing``, ``sr16:spec:ha_1_*``
    * - DR-6
      - The kit's ``sky130A_mr.drc`` leaves its FEOL, BEOL and OFFGRID groups off by
        default, so a pair with a 0.05 um met1 gap across the junction gives a report with
@@ -199,8 +203,13 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - high
      - Each swing bench is one continuous transient that enters every vector with each
        keeper node first at the opposite level, wherever an input change can do so, and
-       judges logic and level after every step. No swing bench is written yet.
-     - ``brief:bench:swing``, ``sr16:spec:and2_1_*``, ``sr16:spec:ha_1_*``
+       judges logic and level after every step. ``benches/swing_and2_1.sp`` walks the
+       vectors 00 01 00 10 00 11 01 10 01 11 10 11 00, so that every other vector is
+       entered from 11, where gdi is low, and 11 from each of them, and it judges X at the
+       end of every vector. The planted fault strong_keeper adds a keeper that holds gdi
+       against the pass path, and the row and2_1_high must catch it.
+     - ``benches/swing_and2_1.sp``, ``tests/faults/strong_keeper.patch`` in signoff's
+       faults check, ``brief:bench:swing``, ``sr16:spec:ha_1_*``
    * - DR-16
      - A poly end 0.08 um above y = 0 is legal alone and in every side-by-side pair, but
        faces the same shape 0.16 um away across the VGND rail in the FS row below, where

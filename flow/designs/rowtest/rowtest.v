@@ -6,6 +6,7 @@ module rowtest #(
 ) (
   input  wire [WIDTH-1:0] a,
   output wire [WIDTH-1:0] y,
+  output wire [WIDTH-2:0] both,
   output wire             one,
   output wire             zero
 );
@@ -20,6 +21,14 @@ module rowtest #(
         sr16_inv_2 cell (.A(node[stage]), .Y(node[stage + 1]));
       end
       assign y[bit_index] = node[DEPTH];
+    end
+  endgenerate
+
+  // Neighbouring inputs ANDed
+  genvar pair;
+  generate
+    for (pair = 0; pair < WIDTH - 1; pair = pair + 1) begin : conjunction
+      sr16_and2_1 cell (.A(a[pair]), .B(a[pair + 1]), .X(both[pair]));
     end
   endgenerate
 

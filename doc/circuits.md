@@ -34,3 +34,28 @@ The kit's models are written for ngspice's HSPICE compatibility mode, which the 
 sr16_inv_2's pfet is the widest that its 3-site cell can hold in one finger, between 0.18 um inside the nwell edge and the gate end cap below the next row's mirrored poly. At 0.18 um it can't give back the first drawing's rise delay in full. The rise delay is 7% longer than the first drawing's, and still 3.4% below the kit cell's. The nfet width gives back the first drawing's fall delay. The input capacitance grew by 24% and the energy a cycle by 16 to 18% ([inv_2.md](inv_2.md)).
 
 The rule does not reach sr16_tie_1. Its pfet drives HI with its gate on LO, and its nfet drives LO with its gate on HI, so each device is on in every state and neither has an off state to leak through.
+
+## GDI cells
+
+A p-substrate process has no free nfet body, so the GDI cells use the modified form, with every nfet body on VGND and every pfet body on VPWR. A pass device then passes one level badly, one threshold short of the rail and raised by the body effect: an nfet passes a degraded high and a pfet a degraded low. Each GDI or pass node that reaches a restorer must be degraded on one side only, over every input vector, and it drives nothing but its restorer. The restorer is an inverter whose switching point is skewed away from the degraded side, with a keeper that pulls the node to the full rail once the output has switched. The level budget of every such node is in the table at the end of this section.
+
+### sr16_and2_1
+
+| device | function | W/L (um) |
+|---|---|---|
+| MPB, MNB | input inverter, bn = !B | 0.84/0.18, 1.8/0.16 |
+| MPG | GDI pfet, G = A, P = VPWR | 0.64/0.18 |
+| MNG0, MNG1 | GDI pass nfet, G = A, N = bn | 2 x 1.8/0.16 |
+| MPR, MNR0, MNR1 | restorer, gdi to X | 1.26/0.18, 2 x 1.8/0.16 |
+| MPK | keeper, gate X, VPWR to gdi | 0.64/0.18 |
+
+The cell is a GDI cell with G = A, P = VPWR and N = !B, so its node gdi is !(A & B), and a restorer gives X = A & B. gdi is pulled fully high by MPG when A is low and fully low through the pass nfets when A and B are high. It is degraded only when A is high and B low, where the pass nfets bring it to about VDD less their threshold. The restorer's switching point is therefore skewed low, with strong nfets and a weaker pfet, and the keeper MPK finishes the high once X has fallen. The cell has 7 transistors (9 fingers), one more than the 6 of a CMOS NAND and inverter, and 20.0 um2 on 8 sites.
+
+The other assignments were not taken. The plain GDI AND (G = A, P = VGND, N = B) is degraded on both sides, and in the design review (DR-5) its pfet-passed low lay above its nfet-passed high at ss -40 C, so no restorer separates them. An AND with G = !A, P = B and N = VGND is degraded only low, but its low comes through a pfet, whose threshold at ss -40 C is higher than the nfet's, and it needs a second inverter after the restorer for the polarity of X.
+
+The degraded high is the design case. At ss and -40 C it is about half of VDD, barely above the nfet threshold of the restorer, so the restorer's nfet strength and the keeper decide whether X falls within a step. The sizing study in [sizing.md](sizing.md) sweeps the pass nfets, the restorer skew and the keeper at tt, at ss 100 C and at ss -40 C with 100 mismatch samples. Wide nfet fingers carry more current per um near threshold than narrow ones, which is why the pass and restorer nfets are two 1.8 um fingers each, the widest that the nfet row holds. The input inverter's nfet is drawn 1.8 um tall too, so that the pass path that pulls gdi low against the keeper is strong and the nfet row is one clean diffusion.
+
+The input inverter keeps B off every diffusion, and A drives only gates, so neither input's load changes with the other input. The characteriser still takes each pin's capacitance as the largest over its side states.
+
+<!-- begin level budget -->
+<!-- end level budget -->
