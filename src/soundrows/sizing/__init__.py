@@ -1,7 +1,7 @@
 """Device sizing studies of sr16"""
 
 # Documents that make studies writes, which a run does not count as changes to its commit
-STUDY_OUTPUTS = ("doc/sizing.md", "doc/inv_2.md", "doc/and2_1.md")
+STUDY_OUTPUTS = ("doc/sizing.md", "doc/inv_2.md", "doc/and2_1.md", "doc/circuits.md")
 
 
 class SizingError(Exception):

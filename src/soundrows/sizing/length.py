@@ -43,38 +43,45 @@ class Sizes:
 
 # Netlists
 
-def resize(text, sizes):
-    """TEXT with every pfet_01v8 and nfet_01v8 drawn at SIZES
+def resize_device(name, sizes_text, width, length):
+    """The size parameters SIZES_TEXT of device NAME, drawn at WIDTH and LENGTH
 
-    The drain and source areas and perimeters follow the width, because the cells keep the
-    same diffusion extent beside the gate at any length.
+    The drain and source areas follow the width and each perimeter gains twice the change in
+    width, because the cells keep the same diffusion extent beside the gate at any length.
     """
+    values = {key.lower(): value for key, value in SIZE.findall(sizes_text)}
+    missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in values]
+    if missing:
+        raise SizingError(f"{name} has no {', '.join(missing)}")
+    try:
+        old_width = float(values["w"])
+        area = float(values["ad"]), float(values["as"])
+        perimeter = float(values["pd"]), float(values["ps"])
+    except ValueError:
+        raise SizingError(f"{name}: a size is not a number") from None
+    if old_width <= 0:
+        raise SizingError(f"{name}: width {old_width:g} is not positive")
+    new = {
+        "w": width,
+        "l": length,
+        "ad": area[0] * width / old_width,
+        "as": area[1] * width / old_width,
+        "pd": perimeter[0] + 2 * (width - old_width),
+        "ps": perimeter[1] + 2 * (width - old_width),
+    }
+    return SIZE.sub(lambda size: f"{size.group(1)}={new[size.group(1).lower()]:.6g}", sizes_text)
+
+
+def resize(text, sizes):
+    """TEXT with every pfet_01v8 and nfet_01v8 drawn at SIZES"""
     found = {"pfet": 0, "nfet": 0}
 
     def rewrite(match):
         model = match.group(2).lower()
         kind = "pfet" if model == MODELS["pfet"] else "nfet"
         found[kind] += 1
-        values = {key.lower(): value for key, value in SIZE.findall(match.group(3))}
-        missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in values]
-        if missing:
-            raise SizingError(f"{kind} {match.group(1).split()[0]} has no {', '.join(missing)}")
-        try:
-            width = float(values["w"])
-            area = float(values["ad"]), float(values["as"])
-            perimeter = float(values["pd"]), float(values["ps"])
-        except ValueError:
-            raise SizingError(f"{kind} {match.group(1).split()[0]}: a size is not a number") from None
-        new_width = getattr(sizes, f"{kind}_width")
-        new = {
-            "w": new_width,
-            "l": getattr(sizes, f"{kind}_length"),
-            "ad": area[0] * new_width / width,
-            "as": area[1] * new_width / width,
-            "pd": perimeter[0] + 2 * (new_width - width),
-            "ps": perimeter[1] + 2 * (new_width - width),
-        }
-        rest = SIZE.sub(lambda size: f"{size.group(1)}={new[size.group(1).lower()]:.6g}", match.group(3))
+        rest = resize_device(f"{kind} {match.group(1).split()[0]}", match.group(3),
+                             getattr(sizes, f"{kind}_width"), getattr(sizes, f"{kind}_length"))
         return match.group(1) + match.group(2) + rest
 
     text = INSTANCE.sub(rewrite, text)

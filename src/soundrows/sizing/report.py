@@ -154,6 +154,12 @@ def device_section(run):
     return lines
 
 
+def written_by(run):
+    return (f"This section was written by `{run['command']}` on commit {run['commit']}, in "
+            f"{run['wall']:.0f} s of wall time and {run['cpu']:.0f} CPU-s on {run['workers']} "
+            "ngspice processes at once.")
+
+
 def section(run):
     lines = [
         BEGIN,
@@ -161,8 +167,7 @@ def section(run):
         "",
         "## Device length",
         "",
-        f"This section was written by `{run['command']}` on commit {run['commit']}, in "
-        f"{run['wall']:.0f} s of wall time and {run['cpu']:.0f} CPU-s on {run['workers']} ngspice processes at once.",
+        written_by(run),
         "",
     ]
     lines += inverter_section(run)
@@ -172,14 +177,27 @@ def section(run):
     return "\n".join(lines) + "\n"
 
 
-def replace_section(text, new):
-    """TEXT with the study's section replaced by NEW, or NEW added at the end"""
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END) + r"\n?", re.S)
+def replace_section(text, new, begin=BEGIN, end=END, after=None, required=False):
+    """TEXT with the section between the marks BEGIN and END replaced by NEW
+
+    A document without the section gets NEW after the line AFTER when it holds that line, and
+    at the end otherwise, or fails when the section is REQUIRED.
+    """
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end) + r"\n?", re.S)
     found = pattern.findall(text)
     if len(found) > 1:
         raise SizingError("the document holds the study's section more than once")
-    if text.count(BEGIN) != len(found) or text.count(END) != len(found):
+    if text.count(begin) != len(found) or text.count(end) != len(found):
         raise SizingError("the document holds an unmatched mark of the study's section")
     if found:
         return pattern.sub(lambda _: new, text)
+    if required:
+        raise SizingError(f"the document has no {begin} and {end} marks, so the section has no place")
+    if after:
+        lines = text.splitlines(keepends=True)
+        for index, line in enumerate(lines):
+            if line.strip() == after:
+                rest = "".join(lines[index + 1:])
+                gap = "\n" if rest and not rest.startswith("\n") else ""
+                return "".join(lines[:index + 1]) + "\n" + new + gap + rest
     return text.rstrip("\n") + "\n\n" + new

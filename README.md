@@ -10,8 +10,9 @@ sound-rows is sr16, a standard-cell library for SKY130 on a 16-track row (5.44 u
 | sr16_fill_1, sr16_fill_2, sr16_fill_4 | fill | 1, 2, 4 |
 | sr16_tie_1 | HI = 1, LO = 0 | 3 |
 | sr16_inv_2 | Y = !A | 3 |
+| sr16_and2_1 | X = A & B, modified GDI with a skewed restorer and keeper | 8 |
 
-The arithmetic cells are not drawn yet. `signoff/pending` lists each of them.
+The other arithmetic cells are not drawn yet. `signoff/pending` lists each of them. [doc/circuits.md](doc/circuits.md) gives the circuit of every cell and the level budget of each GDI node, and [doc/and2_1.md](doc/and2_1.md) sets sr16_and2_1 beside sky130_fd_sc_hd__and2_1.
 
 ## Building
 
@@ -30,7 +31,7 @@ make test   # the test stages, ending with signoff run signoff/sr16.toml
 
 | stage | what it runs |
 |---|---|
-| views | views of the central cells (tap, fill, tie and inverter) and the extracted netlists of the cells with Liberty |
+| views | views of the central cells (tap, fill, tie, inverter and sr16_and2_1), the extracted netlists of the cells with Liberty, and the extracted sky130_fd_sc_hd__and2_1 that the kit-cell comparison's tests read |
 | characterise | Liberty at the three corners and the Verilog models |
 | pytest | the pytest tests |
 | block | `make block`, the routed test block and its timing at the three corners |
@@ -39,7 +40,7 @@ make test   # the test stages, ending with signoff run signoff/sr16.toml
 
 ## Characterisation
 
-`make characterise` runs `python -m soundrows.char` on the extracted netlists of sr16_tie_1 and sr16_inv_2 and writes `build/lib/sr16__tt_025C_1v80.lib`, `sr16__ss_100C_1v60.lib` and `sr16__ff_n40C_1v95.lib`. The corners are read from `signoff/sr16.limits.toml`, and the table grid and the bench settings from `tech/sr16_char.toml`. Tap and fill cells have no Liberty. The run prints each ngspice job as it ends and its wall and CPU time at the end, and keeps every deck and its output under `build/char/CORNER/CELL/`.
+`make characterise` runs `python -m soundrows.char` on the extracted netlists of sr16_tie_1, sr16_inv_2 and sr16_and2_1 and writes `build/lib/sr16__tt_025C_1v80.lib`, `sr16__ss_100C_1v60.lib` and `sr16__ff_n40C_1v95.lib`. The corners are read from `signoff/sr16.limits.toml`, and the table grid and the bench settings from `tech/sr16_char.toml`. Tap and fill cells have no Liberty. The run prints each ngspice job as it ends and its wall and CPU time at the end, and keeps every deck and its output under `build/char/CORNER/CELL/`.
 
 The tables follow the kit's conventions: seven input slews by seven loads, delays at 50% of VDD, slews from 20% to 80%, a straight-ramp input, and ns, pF, pJ and nW. An arc whose sense depends on the other inputs gets one timing group for each sense, with a `when` condition. Each table holds the slowest side state that its `when` allows, and every side state is first run at the table's four corners and its centre to find the states to sweep. An input's capacitance is the charge it draws over its swing, the largest over the side states. Internal energy is what the supply gives beyond leakage, less the load's C V^2 on a rising output. The largest time step is the full input ramp over 50, at most 5 ps.
 
@@ -53,7 +54,16 @@ CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with 
 
 ## Studies
 
-`make studies` runs the device-length study of sr16_inv_2 (`python -m soundrows.sizing`), which writes its section of [doc/sizing.md](doc/sizing.md), and sets sr16_inv_2 beside sky130_fd_sc_hd__inv_2 from both Liberty files (`python -m soundrows.sizing.kitside`, [doc/inv_2.md](doc/inv_2.md)). Each report names the command and commit that made it. CI does not rerun the studies, so rerun them and commit the reports after you change a cell they cover. The device lengths that follow from the study are stated in [doc/circuits.md](doc/circuits.md).
+`make studies` runs four studies:
+
+| command | what it writes |
+|---|---|
+| `python -m soundrows.sizing` | the device-length study of sr16_inv_2, its section of [doc/sizing.md](doc/sizing.md) |
+| `python -m soundrows.sizing.kitside` | sr16_inv_2 beside sky130_fd_sc_hd__inv_2 from both Liberty files, [doc/inv_2.md](doc/inv_2.md) |
+| `python -m soundrows.sizing.gdi` | the pass-device study of sr16_and2_1 with 100 mismatch samples, its section of [doc/sizing.md](doc/sizing.md) and the level budget in [doc/circuits.md](doc/circuits.md) |
+| `python -m soundrows.sizing.kitpair` | sr16_and2_1 beside sky130_fd_sc_hd__and2_1 from one ngspice run of both extracted cells, [doc/and2_1.md](doc/and2_1.md) |
+
+Each report names the command and commit that made it. CI does not rerun the studies, so rerun them and commit the reports after you change a cell they cover. The device lengths that follow from the study are stated in [doc/circuits.md](doc/circuits.md).
 
 `python -m soundrows.sidebyside` sets any cells from Liberty files side by side at the table point nearest a given input slew and load.
 
@@ -63,8 +73,8 @@ CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with 
 
 ## Routed test block
 
-`make block` places and routes the test block `flow/designs/rowtest` with OpenROAD-flow-scripts through the project's platform `flow/platforms/sr16`, on as many cores as `nproc` reports, and then times it at the three Liberty corners with OpenSTA. The block holds every row cell in five rows, and signoff's `routed` check runs DRC and LVS on its GDS. [doc/block.md](doc/block.md) describes the platform, the block and the timing report.
+`make block` places and routes the test block `flow/designs/rowtest` with OpenROAD-flow-scripts through the project's platform `flow/platforms/sr16`, on as many cores as `nproc` reports, and then times it at the three Liberty corners with OpenSTA. The block holds every row cell in five rows, sr16_and2_1 among them, and signoff's `routed` check runs DRC and LVS on its GDS. [doc/block.md](doc/block.md) describes the platform, the block and the timing report.
 
 ## Sign-off
 
-The project's sign-off is the installed `signoff` command, which the project needs but does not contain. It judges what `make` has built (DRC, LVS, extraction, abutment, LEF, originality, the Verilog and Liberty models against the transistors, the routed block, and later the specification rows). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and no release is made while that file holds a row. `signoff/sr16.limits.toml` is the specification's locked part and must stay equal to the shared lock (`signoff lock`).
+The project's sign-off is the installed `signoff` command, which the project needs but does not contain. It judges what `make` has built (DRC, LVS, extraction, abutment, LEF, originality, the Verilog and Liberty models against the transistors, the routed block, and the specification's swing rows with their mismatch samples). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and no release is made while that file holds a row. `signoff/sr16.limits.toml` is the specification's locked part and must stay equal to the shared lock (`signoff lock`).

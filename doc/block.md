@@ -42,7 +42,7 @@ No slew, capacitance or fanout is repaired meanwhile, so the timing step reports
 
 ## The row test block
 
-`rowtest.v` holds eight chains of eight sr16_inv_2 cells, from the inputs `a[7:0]` to the outputs `y[7:0]`, and two constant outputs `one` and `zero`, which synthesis maps to sr16_tie_1. The flow adds the taps and the fill cells. The core is 46 um wide and five rows high, from (6.9, 10.88) to (52.9, 38.08) um in a 60 by 50 um die, so that flipped rows, shared rails, row ends and the tap distance all occur. Add each new row cell to `rowtest.v` when it lands.
+`rowtest.v` holds eight chains of eight sr16_inv_2 cells, from the inputs `a[7:0]` to the outputs `y[7:0]`, seven sr16_and2_1 cells that AND each pair of neighbouring inputs onto `both[6:0]`, and two constant outputs `one` and `zero`, which synthesis maps to sr16_tie_1. The flow adds the taps and the fill cells. The core is 46 um wide and five rows high, from (6.9, 10.88) to (52.9, 38.08) um in a 60 by 50 um die, so that flipped rows, shared rails, row ends and the tap distance all occur. Add each new row cell to `rowtest.v` when it lands.
 
 The constraints in `constraint.sdc` treat the block as combinational logic between registers outside it: a virtual clock of 5 ns, 1 ns of input and output delay, a 0.1 ns input transition and a 5 fF load on every output.
 
