@@ -135,7 +135,9 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        cross-check against summed Liberty arcs repeats OpenSTA and can't see it.
      - high
      - The characteriser measures every input's capacitance in every side state and
-       writes the largest, tested in both orders. The critical path is to be compared
+       writes the largest, tested in both orders. sr16_and2_1 keeps both inputs off
+       diffusion: B drives only its input inverter, whose output bn feeds the pass nfets,
+       and A drives only gates. The critical path is to be compared
        with an ngspice run of its extracted cells with real drivers and routed loads,
        which is not built yet.
      - ``tests/test_char.py::test_pin_capacitance_is_the_largest_over_side_states``,

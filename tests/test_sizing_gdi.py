@@ -202,7 +202,8 @@ def test_worst_picks_in_both_orders(order):
 # choice
 
 def summary(ok, margin_worst, samples=100):
-    return Summary(samples, ok, 95.0, 1.0, 1e-9, Spread(0.8, 0.01, 0.7 + margin_worst), Spread(0.66, 0.01, 0.7))
+    return Summary(samples, ok, 95.0, 1.0, 1e-9, Spread(0.8, 0.01, 0.7 + margin_worst), Spread(0.66, 0.01, 0.7),
+                   5e-10, samples - ok)
 
 
 def choice(table, order):
@@ -531,3 +532,14 @@ def test_command_on_a_small_sweep(tmp_path, capsys):
             assert len(entry["sample_switching_V"]) == 2 and entry["ok"] == 2
     assert "| keeper 0.64/0.18 | 2 |" in sizing.read_text()
     assert "| ss_n40C_1v60 |" in circuits.read_text()
+
+
+@pytest.mark.parametrize("restores, median", [
+    ([3e-10, 1e-10, 2e-10], 2e-10),
+    ([2e-10, gdi.NEVER, 1e-10], 2e-10),
+    ([gdi.NEVER, 1e-10, gdi.NEVER], gdi.NEVER),
+    ([gdi.HELD, 5e-10, gdi.HELD], 0.0),
+])
+def test_median_restore_counts_a_sample_never_restored_as_the_slowest(restores, median):
+    assert gdi.median_restore(restores) == median
+    assert gdi.median_restore(restores[::-1]) == median

@@ -11,7 +11,6 @@ import shlex
 import statistics
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -22,7 +21,7 @@ from soundrows.char.deck import DONE, MARK, NUMBER, marked_lines, model_lines, n
 from soundrows.char.plan import read_corners, read_ports, read_settings
 from soundrows.char.run import cores
 from soundrows.provenance import ProvenanceError, commit
-from soundrows.sizing import STUDY_OUTPUTS, SizingError
+from soundrows.sizing import STUDY_OUTPUTS, SizingError, read_study_file
 from soundrows.sizing.devices import MODELS, run_deck
 from soundrows.sizing.length import resize_device
 
@@ -332,19 +331,7 @@ class Study:
 
 def read_study(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise SizingError(f"{path}: can't read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
-
-    def table(name):
-        value = data.get(name)
-        if not isinstance(value, dict):
-            raise SizingError(f"{path}: no [{name}] table")
-        return value
+    data, table = read_study_file(path)
 
     def positive(section, key, kind=(int, float)):
         value = section.get(key)
@@ -711,6 +698,14 @@ def slowest(restores):
     return max(restores)
 
 
+def median_restore(restores):
+    """Median restore time, counting a sample never restored as the slowest, or NEVER when
+    half of them or more never restore; a sample already held high counts as no time"""
+    ordered = sorted((math.inf if value == NEVER else 0.0 if value == HELD else value) for value in restores)
+    middle = ordered[(len(ordered) - 1) // 2]
+    return NEVER if middle == math.inf else middle
+
+
 @dataclass(frozen=True)
 class Spread:
     mean: float
@@ -735,6 +730,8 @@ class Summary:
     worst_restore: object
     degraded: Spread
     switching: Spread
+    median_restore: object
+    not_restored: int
 
     @property
     def margin_mean(self):
@@ -761,6 +758,8 @@ def summarise(samples, degraded, switching, study, vdd):
         worst_restore=slowest([sample.restore for sample in samples]),
         degraded=spread(degraded, min),
         switching=spread(switching, max),
+        median_restore=median_restore([sample.restore for sample in samples]),
+        not_restored=sum(1 for sample in samples if sample.restore == NEVER),
     )
 
 

@@ -145,8 +145,9 @@ def study_section(run):
 def budget_table(run, point):
     lines = [
         "| condition | degraded level, mean (V) | sigma (mV) | worst (V) | switching point, mean (V) | sigma (mV) "
-        "| worst (V) | margin, mean (V) | worst (V) | mean over sigma |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| worst (V) | margin, mean (V) | worst (V) | mean over sigma | keeper restore, median (ps) "
+        "| not restored in the step |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for condition in run["conditions"]:
         summary = run["summaries"][(point, condition.name)]
@@ -154,7 +155,8 @@ def budget_table(run, point):
         lines.append(
             f"| {condition.name} | {degraded.mean:.3f} | {degraded.sigma * 1e3:.1f} | {degraded.worst:.3f} "
             f"| {switching.mean:.3f} | {switching.sigma * 1e3:.1f} | {switching.worst:.3f} "
-            f"| {summary.margin_mean:.3f} | {summary.margin_worst:.3f} | {sigmas_text(summary.margin_sigmas)} |")
+            f"| {summary.margin_mean:.3f} | {summary.margin_worst:.3f} | {sigmas_text(summary.margin_sigmas)} "
+            f"| {restore_text(summary.median_restore)} | {summary.not_restored} of {summary.samples} |")
     return lines
 
 
@@ -171,9 +173,15 @@ def budget_section(run):
         f"The degraded level is gdi {study.vector_time * 1e9:g} ns after the step from AB = 11 to 10 with the "
         "keeper off, and the switching point is that of the restorer alone with its input tied to its output, "
         f"each over {study.samples} mismatch samples. The margin is the degraded level less the switching point, "
-        "and its worst is the lowest degraded level less the highest switching point. The last column divides "
+        "and its worst is the lowest degraded level less the highest switching point. Mean over sigma divides "
         "the mean margin by the root sum of squares of the two sigmas, because the two levels are drawn in "
         "separate copies of the cell.",
+        "",
+        "With the keeper on, the restore time runs from the 50% point of B at the same step until gdi reaches "
+        f"{study.restore_pct:g}% of VDD. Until then the restorer's pfet and nfet are both on, so the cell draws "
+        "static current and X sits at a ratioed low. The median counts a sample whose gdi does not reach that "
+        f"level within the {study.vector_time * 1e9:g} ns step as the slowest, and the last column counts those "
+        "samples.",
         "",
         "#### As drawn",
         "",

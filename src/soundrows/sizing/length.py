@@ -4,7 +4,6 @@ import itertools
 import math
 import re
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -15,7 +14,7 @@ from soundrows.char.plan import Job, capacitance_points, edge_points, read_cell
 from soundrows.char.run import run_job
 from soundrows.char.tables import edge_figures, pin_capacitance, point_figures
 from soundrows.sidebyside import nearest
-from soundrows.sizing import SizingError
+from soundrows.sizing import SizingError, read_study_file
 from soundrows.sizing.devices import MODELS, run_deck
 
 INSTANCE = re.compile(r"^(X\S*\s+(?:\S+\s+){4})(sky130_fd_pr__[np]fet_01v8)(\s.*)$", re.I | re.M)
@@ -114,19 +113,7 @@ class Study:
 
 def read_study(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise SizingError(f"{path}: can't read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
-
-    def table(name):
-        value = data.get(name)
-        if not isinstance(value, dict):
-            raise SizingError(f"{path}: no [{name}] table")
-        return value
+    data, table = read_study_file(path)
 
     def numbers(section, key, count=None):
         value = section.get(key)
