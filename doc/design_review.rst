@@ -172,8 +172,10 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        budget held.
      - medium
      - signoff's run is measured on 8 and 2 cores as each part lands, each swing bench is
-       one transient through every vector, and no spec row is cut. It is measured on the
-       six cells so far, with no swing sample in it.
+       one transient through every vector, and no spec row is cut. With sr16_and2_1 and
+       its 100 samples, the whole run on commit cb84316 took 39 s and 197 CPU-s on 8
+       cores and 87 s and 164 CPU-s on 2, and the 103 runs of its swing bench 90 to 102
+       CPU-s of that.
      - the runs named in ``doc/budget.md``, ``brief:budget:2-cores``
    * - DR-13
      - The 2-core case is three to four times over the 60 minutes.
@@ -195,7 +197,11 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        and a narrow command. The five QA faults of step 1 rebuild only the patched
        cell's views, or nothing where the patch is to a committed LEF, and run one QA
        check on that cell. signoff's faults check took 13 s for all five in CI's
-       ``signoff run signoff/sr16.toml`` on commit dc5810f. No study is built yet.
+       ``signoff run signoff/sr16.toml`` on commit dc5810f. The swing fault strong_keeper
+       rebuilds only sr16_and2_1's GDS and runs one spec row, and the six faults took 18 s
+       on commit cb84316. The device-length study and the pass-device study of
+       sr16_and2_1 run in ``make studies``, the latter with ten copies of the cell a deck,
+       in 966 s and 7,685 CPU-s on 8 cores on commit 8a5f264.
      - signoff's faults check in CI's ``signoff run signoff/sr16.toml``,
        ``brief:study:*``, ``brief:fault:*``
    * - DR-15
@@ -230,7 +236,8 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - medium
      - The share for all 400 samples is reserved now at 7 CPU-seconds a sample, from the
        model load measured by ``make model-load``, and the other shares are set from what
-       remains.
+       remains. The first 100 samples, those of sr16_and2_1, cost under 1 CPU-s each in
+       signoff's own run on commit cb84316.
      - the budget in ``doc/budget.md``, ``brief:budget:2-cores``
    * - DR-18
      - The best that any screen can do is the whole library at three corners with a time

@@ -68,6 +68,21 @@ A run of `.ci/run` on a clean clone of commit dc5810f, on this 8-core machine, g
 
 `make qa-kits` timed the kit on every hd cell at 6.9 s of wall time and 6.9 CPU-s with `/usr/bin/time -v` on commit d59f089 (`reports/qa-sky130_fd_sc_hd.md`), and three more runs of the same command on that commit took 6.5 to 7.4 s. About a quarter of it goes to joining each cell's nets through its cuts for the lef check. These runs were not repeated under `taskset -c 0,1`. The kit is one Python process on one core.
 
+## Swing samples
+
+`signoff run signoff/sr16.toml` now judges the swing rows of sr16_and2_1. Its bench `swing_and2_1` runs once at tt_025C_1v80 and ss_100C_1v60 for the level rows, once at ss_100C_1v60 and -40 C for the stretch row, and 100 times at ss_100C_1v60 for the mismatch row, 103 ngspice processes in all, each one transient of 26 ns. The runs below were timed by `/usr/bin/time -v` in a clean clone of commit cb84316 right after `bash .ci/run` had built it, on this 8-core machine and on the same machine under `taskset -c 0,1`, one run each.
+
+| command | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores |
+|---|---|---|---|---|
+| `signoff run signoff/sr16.toml` | 39.2 s | 197 s | 87.3 s | 164 s |
+| `signoff run signoff/sr16.toml --only spec` | 15.9 s | 102 s | 47.7 s | 90 s |
+
+The spec check holds nothing but the 103 runs of `swing_and2_1`, so the 100 samples add about 87 to 99 CPU-s to the sign-off run, a little under 1 CPU-s a sample, most of it the model load of each process. That is well inside the 7 CPU-s a sample that the reserve below takes. On 2 cores the spec check took 67 s of the whole run's 87 s. In the CI run of the same commit, the signoff stage took 40.8 s of wall time and 198 CPU-s, and the faults check, which now plants strong_keeper as well and runs the row and2_1_high on its copy, took 18 s.
+
+The characterise stage of that CI run took 25.3 s and 139 CPU-s for three cells, of which sr16_and2_1's six sweeps and three base runs took 118 CPU-s (98 transients a sweep at about 0.2 CPU-s each).
+
+The pass-device study of sr16_and2_1, which `make studies` runs outside CI, took 966 s of wall time and 7,685 CPU-s on 8 processes for its 1,197 ngspice runs on commit 8a5f264 (19 points, 3 conditions, 100 samples each).
+
 ## Budget
 
 The specification's swing rows need 400 mismatch samples in signoff's run, each in its own ngspice process with its own load of the whole model section. The reserve below takes 7 CPU-seconds a sample, from a load of 4.1 to 5.7 CPU-seconds timed on commit 0704cdd. The load measured 7.8 to 8.2 CPU-seconds on commit d51e77c, 0.8 to 1.2 CPU-seconds over the whole reserve of a sample, so the 400 samples are 5 to 8 CPU-minutes over their row before any transient runs.
