@@ -11,7 +11,7 @@ import pytest
 
 from soundrows.char import CharError
 from soundrows.char.__main__ import main as char_main
-from soundrows.char.deck import last_stop, model_lines, read_output, spice_environment, write_deck
+from soundrows.char.deck import kit_model_library, last_stop, model_lines, read_output, spice_environment, write_deck
 from soundrows.char.estimate import counts, measured, planned_logic
 from soundrows.char.liberty import write_liberty
 from soundrows.char.logic import parse_expression, read_logic
@@ -411,6 +411,13 @@ def test_missing_kit_start_up_file_fails(tmp_path, monkeypatch):
     fails("can't read the kit's ngspice start-up file", spice_environment, tmp_path)
     monkeypatch.delenv("PDK_ROOT")
     fails("PDK_ROOT is not set", spice_environment, tmp_path)
+
+
+def test_missing_kit_model_library_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fails("no such model library", kit_model_library)
+    monkeypatch.delenv("PDK_ROOT")
+    fails("PDK_ROOT is not set", kit_model_library)
 
 
 def test_section_missing_from_the_model_library_fails(tmp_path):

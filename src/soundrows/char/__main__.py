@@ -1,13 +1,13 @@
 """Characterise sr16 cells into one Liberty file per corner"""
 
 import argparse
-import os
 import resource
 import sys
 import time
 from pathlib import Path
 
 from soundrows.char import CharError
+from soundrows.char.deck import kit_model_library
 from soundrows.char.liberty import write_liberty
 from soundrows.char.plan import read_corners, read_project_cell, read_settings
 from soundrows.char.run import Characterisation, cores
@@ -32,17 +32,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("char: PDK_ROOT is not set", file=sys.stderr)
+    try:
+        models = kit_model_library()
+    except CharError as error:
+        print(f"char: {error}", file=sys.stderr)
         return 2
-    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
     start_wall = time.monotonic()
     start_cpu = cpu_seconds()
     try:
-        if not models.is_file():
-            raise CharError(f"{models}: no such model library")
         settings = read_settings(root / arguments.settings)
         corners = read_corners(root / arguments.limits)
         if arguments.corners:

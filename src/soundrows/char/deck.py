@@ -32,6 +32,17 @@ def kit_init():
     return lines
 
 
+def kit_model_library():
+    """The kit's combined model library under PDK_ROOT"""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set, so the kit's model library can't be found")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise CharError(f"{path}: no such model library")
+    return path
+
+
 def spice_environment(folder):
     """Environment of an ngspice run in FOLDER that starts up as the kit's own setup does
 

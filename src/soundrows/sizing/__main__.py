@@ -11,6 +11,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from soundrows.char import CharError
+from soundrows.char.deck import kit_model_library
 from soundrows.char.__main__ import cpu_seconds
 from soundrows.char.plan import read_corners, read_settings
 from soundrows.char.run import cores
@@ -58,17 +59,15 @@ def main(argv=None):
     command = "python -m soundrows.sizing" + "".join(f" {shlex.quote(arg)}" for arg in (argv or sys.argv[1:]))
 
     root = Path(arguments.root)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("sizing: PDK_ROOT is not set", file=sys.stderr)
+    try:
+        models = kit_model_library()
+    except CharError as error:
+        print(f"sizing: {error}", file=sys.stderr)
         return 2
-    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
     start_wall = time.monotonic()
     start_cpu = cpu_seconds()
     try:
-        if not models.is_file():
-            raise SizingError(f"{models}: no such model library")
         study = read_study(root / arguments.study)
         settings = read_settings(root / arguments.settings)
         corners = read_corners(root / arguments.limits)

@@ -5,7 +5,6 @@ import dataclasses
 import itertools
 import json
 import math
-import os
 import re
 import shlex
 import statistics
@@ -17,7 +16,7 @@ from pathlib import Path
 
 from soundrows.char import CharError
 from soundrows.char.__main__ import cpu_seconds
-from soundrows.char.deck import DONE, MARK, NUMBER, marked_lines, model_lines, node, number
+from soundrows.char.deck import DONE, MARK, NUMBER, kit_model_library, marked_lines, model_lines, node, number
 from soundrows.char.plan import read_corners, read_ports, read_settings
 from soundrows.char.run import cores
 from soundrows.provenance import ProvenanceError, commit
@@ -919,17 +918,15 @@ def main(argv=None):
     command = COMMAND + "".join(f" {shlex.quote(arg)}" for arg in (argv if argv is not None else sys.argv[1:]))
 
     root = Path(arguments.root)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("gdi: PDK_ROOT is not set", file=sys.stderr)
+    try:
+        models = kit_model_library()
+    except CharError as error:
+        print(f"gdi: {error}", file=sys.stderr)
         return 2
-    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
     start_wall = time.monotonic()
     start_cpu = cpu_seconds()
     try:
-        if not models.is_file():
-            raise SizingError(f"{models}: no such model library")
         study = read_study(root / arguments.study)
         netlist = root / (arguments.netlist or study.netlist)
         try:
