@@ -202,7 +202,7 @@ def test_garbled_template(tmp_path, capsys):
     "old, new, key",
     [
         ('routing = ["li1", "met1", "met2"]', "routing = 5", "lef.routing"),
-        ('cuts = { mcon = ["li1", "met1"], via = ["met1", "met2"] }', "cuts = 5", "lef.cuts"),
+        ('cuts = { licon = ["poly", "diff", "tap", "li1"], mcon = ["li1", "met1"], via = ["met1", "met2"] }', "cuts = 5", "lef.cuts"),
         ("grid = 0.005", "grid = 0", "grid"),
     ],
     ids=["routing", "cuts", "grid"],

@@ -105,12 +105,13 @@ def test_tracks_file(template, tracks):
 
 def test_cell_tracks(template, tcl):
     site = tcl.number("site")
-    for layer in template.get("pins.vertical_tracks"):
-        check(f"vertical {layer} tracks", (template, f"tracks.{layer}.X"), ("site centres", (site / 2, site)))
-
     pitch = template.numbers("tracks.met1.Y", 2)[1]
-    for layer in template.get("pins.horizontal_tracks"):
-        check(f"horizontal {layer} tracks", (template, f"tracks.{layer}.Y"), ("met1 Y", (pitch / 2, pitch)))
+    for pin_layer in template.get("pins.layers"):
+        access = template.get(f"pins.access.{pin_layer}")
+        for layer in access["vertical_tracks"]:
+            check(f"vertical {layer} tracks", (template, f"tracks.{layer}.X"), ("site centres", (site / 2, site)))
+        for layer in access["horizontal_tracks"]:
+            check(f"horizontal {layer} tracks", (template, f"tracks.{layer}.Y"), ("met1 Y", (pitch / 2, pitch)))
 
 
 # wells and implants
@@ -179,8 +180,8 @@ def test_named_layers_exist(template):
         template.get("rails.layer"),
         template.get("rails.under.layer"),
         template.get("rails.cut.layer"),
-        template.get("pins.layer"),
-        template.get("pins.access_cut"),
+        *template.get("pins.layers"),
+        *[template.get(f"pins.access.{layer}.cut") for layer in template.get("pins.layers")],
         *template.get("pin_layers"),
         *template.get("label_layers"),
     ]

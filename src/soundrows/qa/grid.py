@@ -1,7 +1,7 @@
-"""Grid check: vertices on the manufacturing grid and a track through every signal pin"""
+"""Grid check: vertices on the manufacturing grid and an access point on every signal pin"""
 
+from . import access
 from .findings import Finding
-from .geometry import track_through, tracks_across
 
 SUPPLY_USES = ("POWER", "GROUND")
 
@@ -51,28 +51,24 @@ def run(template, cell):
             reported.add(what)
             yield Finding("grid", cell.name, "lef-off-grid", f"LEF {what} has a vertex off the {grid:g} grid at ({x:g}, {y:g})")
 
-    # tracks through each signal pin, as the LEF gives it to the router
-    size = cell.units(template.access_size)
+    # an access point on each signal pin, as the LEF gives it to the router
     for pin in cell.macro.pins.values():
         if pin.use.upper() in SUPPLY_USES:
             continue
-        shapes = [cell.lef_region(pin.shapes[layer]) for layer in template.pin_layers if layer in pin.shapes]
-        if not shapes:
-            yield Finding("grid", cell.name, "pin-layer", f"pin {pin.name} has no shape on {', '.join(template.pin_layers)}")
+        layers = [layer for layer in template.pin_layers if layer in pin.shapes]
+        if not layers:
+            drawn = ", ".join(sorted(pin.shapes)) or "no layer"
+            yield Finding(
+                "grid", cell.name, "pin-layer",
+                f"pin {pin.name} has no shape on {' or '.join(template.pin_layers)} (it lies on {drawn})",
+            )
             continue
-        for direction, layers, axis in (("vertical", template.vertical_tracks, "y"), ("horizontal", template.horizontal_tracks, "x")):
-            if not any(through(template, cell, region, layer, axis, size) for region in shapes for layer in layers):
-                names = ", ".join(f"{layer} {'X' if axis == 'y' else 'Y'}" for layer in layers)
-                yield Finding(
-                    "grid", cell.name, "pin-off-track",
-                    f"pin {pin.name} has no {direction} track ({names}) through it with room for "
-                    f"a {template.access_size:g} um cut",
-                )
+        if not any(access.points(cell, template, template.pin_access[layer], cell.lef_region(pin.shapes[layer])) for layer in layers):
+            tried = "; ".join(describe(template.pin_access[layer]) for layer in layers)
+            yield Finding("grid", cell.name, "pin-off-track", f"pin {pin.name} has no track crossing that holds its contact ({tried})")
 
 
-def through(template, cell, region, layer, axis, size):
-    offset, pitch = template.tracks[layer]["X" if axis == "y" else "Y"]
-    bounds = region.bbox()
-    low, high = (bounds.left, bounds.right) if axis == "y" else (bounds.bottom, bounds.top)
-    positions = tracks_across(cell.units(offset), cell.units(pitch), low, high)
-    return any(track_through(region, position, axis, size) for position in positions)
+def describe(pin_access):
+    columns = ", ".join(f"{layer} X" for layer in pin_access.vertical)
+    rows = ", ".join(f"{layer} Y" for layer in pin_access.horizontal)
+    return f"{pin_access.layer}: a {pin_access.size:g} um {pin_access.cut} at {columns} by {rows}"

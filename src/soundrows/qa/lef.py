@@ -76,22 +76,29 @@ def run(template, cell):
 
 
 class Connectivity:
-    """Nets of the routing layers, joined through the cut layers"""
+    """Nets of the routing and conducting layers, joined through the cut layers
+
+    A device body cuts its conductor in two: a gate the diffusion under it, so
+    that a transistor's source and drain stay apart, and a resistor marker its
+    poly. No net is followed through a well.
+    """
 
     def __init__(self, template, cell):
         self.graph = networkx.Graph()
         self.polygons = {}
-        for layer in template.routing:
+        for layer in dict.fromkeys([*template.routing, *template.conductors]):
             merged = cell.region(template.layer(layer))
+            for marker in template.bodies.get(layer, []):
+                merged -= cell.region(template.layer(marker))
             self.polygons[layer] = list(merged.each())
             self.graph.add_nodes_from((layer, index) for index in range(len(self.polygons[layer])))
 
-        for cut, (lower, upper) in template.cuts.items():
+        for cut, layers in template.cuts.items():
             cuts = cell.region(template.layer(cut))
             for shape in cuts.each():
                 touched = [
                     (layer, index)
-                    for layer in (lower, upper)
+                    for layer in layers
                     for index, polygon in enumerate(self.polygons.get(layer, []))
                     if polygon.bbox().overlaps(shape.bbox()) and not (kdb.Region(polygon) & kdb.Region(shape)).is_empty()
                 ]

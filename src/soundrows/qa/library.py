@@ -54,6 +54,7 @@ class Cell:
     layout: kdb.Layout
     cell: kdb.Cell
     regions: dict = field(default_factory=dict)
+    macro_names: frozenset = frozenset()
 
     @property
     def name(self):
@@ -78,18 +79,29 @@ class Cell:
         return self.regions[number]
 
     def labels(self, layers):
-        """Return the text labels of the cell's own level on LAYERS, a dict of layer name to GDS number
+        """Return the text labels on LAYERS, a dict of layer name to GDS number, at any depth
 
-        Labels inside subcells name the subcells' own nets, not the cell's pins.
+        Labels below a child cell that is itself a LEF macro name that macro's
+        nets, as in a spare-cell macro built of library cells, so they are left out.
         """
+        others = [
+            child
+            for child in self.cell.called_cells()
+            if self.layout.cell(child).name in self.macro_names and child != self.cell.cell_index()
+        ]
         found = []
         for name, number in layers.items():
             index = self.layout.find_layer(*number)
             if index is None:
                 continue
-            for shape in self.cell.shapes(index).each():
-                if shape.is_text():
-                    found.append(Label(shape.text.string, name, shape.text.x, shape.text.y))
+            shapes = self.cell.begin_shapes_rec(index)
+            shapes.shape_flags = kdb.Shapes.STexts
+            if others:
+                shapes.unselect_cells(others)
+            while not shapes.at_end():
+                text = shapes.shape().text.transformed(shapes.trans())
+                found.append(Label(text.string, name, text.x, text.y))
+                shapes.next()
         return found
 
     def lef_region(self, polygons):
@@ -311,7 +323,7 @@ def read_library(template, names=None):
             files = ", ".join(str(path) for path, _, _ in where[name])
             raise InputError(f"{macro.lef}: macro {name} is defined in more than one GDS ({files})")
         path, layout, cell = where[name][0]
-        cells[name] = Cell(macro, path, layout, cell)
+        cells[name] = Cell(macro, path, layout, cell, macro_names=frozenset(macros))
 
     not_in_lef = sorted(name for name in where if name not in macros)
     return Library(macros, cells, not_in_lef, sites)

@@ -18,3 +18,8 @@ def site(template, cell):
     """Return the template site that CELL is checked against"""
     return template.sites.get(cell.macro.site, template.sites[template.row_site])
 
+
+
+def row_site(template, cell):
+    """Return the template site whose rails and bands CELL follows, chosen by its LEF height, or None"""
+    return template.site_of(cell.macro.height, cell.macro.site)

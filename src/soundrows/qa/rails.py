@@ -8,14 +8,16 @@ from .geometry import covered, span_at
 
 
 def run(template, cell):
-    site = outline.site(template, cell)
+    site = outline.row_site(template, cell)
     width = outline.width(template, cell)
-    reach = cell.units(site.height) // 2
+    reach = cell.units(template.sites[template.row_site].height) // 2
 
     for supply, positions in site.rails.items():
         for position in positions:
             centre = cell.units(position)
-            for layer, stated in template.rail_layers:
+            for index, (layer, stated) in enumerate(template.rail_layers):
+                if index and not site.under_rail(supply, position):
+                    continue
                 yield from rail(cell, template.layer(layer), layer, supply, centre, width, cell.units(stated), reach)
 
 

@@ -40,11 +40,12 @@ def parser():
 def skipped(template, cell, check):
     """Return why CHECK does not judge CELL, or None"""
     if check in ("rails", "wells"):
-        chosen = template.sites.get(cell.macro.site)
-        if chosen is not None and chosen.name != template.row_site:
-            missing = chosen.rails is None if check == "rails" else chosen.nwell is None or chosen.implants is None
-            if missing:
-                return f"site {chosen.name} has no {check} in the template"
+        chosen = template.site_of(cell.macro.height, cell.macro.site)
+        if chosen is None:
+            return f"no site of the template is {cell.macro.height:g} high"
+        missing = chosen.rails is None if check == "rails" else chosen.nwell is None or chosen.implants is None
+        if missing:
+            return f"site {chosen.name} has no {check} in the template"
     return None
 
 

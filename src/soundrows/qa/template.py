@@ -19,8 +19,26 @@ class Site:
     width: float
     height: float
     rails: dict | None = None
+    under: dict | None = None
     nwell: list | None = None
     implants: dict | None = None
+
+    def under_rail(self, supply, position):
+        """Tell whether the under-rail layer lies below the rail of SUPPLY at POSITION"""
+        if self.under is None:
+            return True
+        return any(abs(position - y) < 1e-9 for y in self.under.get(supply, []))
+
+
+@dataclass
+class PinAccess:
+    """How a router lands on a signal pin of one layer: the contact and the tracks that cross"""
+
+    layer: str
+    cut: str
+    size: float
+    vertical: list
+    horizontal: list
 
 
 @dataclass
@@ -47,18 +65,37 @@ class Template:
     row_site: str
     boundary: str
     rail_layers: list
-    pin_layers: list
-    vertical_tracks: list
-    horizontal_tracks: list
+    pin_access: dict
+    min_access_points: int
     tracks: dict
-    access_size: float
     nwell_overhang: float
+    window: float
+    conductors: list = field(default_factory=list)
+    bodies: dict = field(default_factory=dict)
     tap_cells: dict = field(default_factory=dict)
+
+    @property
+    def pin_layers(self):
+        return list(self.pin_access)
 
     def layer(self, name):
         if name not in self.layers:
             raise InputError(f"{self.path}: layer {name} is not in [layers]")
         return self.layers[name]
+
+    def site_of(self, cell_height, named):
+        """Return the site whose rails and bands a cell of CELL_HEIGHT um follows
+
+        The height decides, because some kit LEFs put two-row cells on the
+        one-row site. The named site wins among sites of that height, then the
+        row's own site, then the first stated. None when no site has the height.
+        """
+        fits = [site for site in self.sites.values() if abs(site.height - cell_height) < 1e-6]
+        for wanted in (named, self.row_site):
+            for site in fits:
+                if site.name == wanted:
+                    return site
+        return fits[0] if fits else None
 
 
 def pairs(values, key):
@@ -163,6 +200,12 @@ def read_site(values, name):
     site = Site(name, values.number(f"{key}.width"), values.number(f"{key}.height"))
     if optional(values, f"{key}.rails") is not None:
         site.rails = centres(values, f"{key}.rails.centre")
+        if optional(values, f"{key}.rails.under") is not None:
+            site.under = centres(values, f"{key}.rails.under")
+            for supply, positions in site.under.items():
+                stated = site.rails.get(supply, [])
+                if not all(any(abs(y - s) < 1e-9 for s in stated) for y in positions):
+                    raise InputError(f"{values.path}: {key}.rails.under.{supply} names a rail that {key}.rails.centre does not")
     if optional(values, f"{key}.nwell") is not None:
         site.nwell = pairs(values, f"{key}.nwell.bands")
     if optional(values, f"{key}.implants") is not None:
@@ -238,15 +281,26 @@ def build(values, path):
             taps.append((tap, (x[0], y[0], x[1], y[1])))
         tap_cells[name] = TapCell(name, implants, taps)
 
+    # cuts join every layer they name that they overlap (licon: poly, diff, tap and li1)
     cuts = {}
     table = optional(values, "lef.cuts") or {}
     if not isinstance(table, dict):
         raise InputError(f"{path}: lef.cuts is not a table")
     for cut in table:
         between = words(values, f"lef.cuts.{cut}")
-        if len(between) != 2:
-            raise InputError(f"{path}: lef.cuts.{cut} does not name two layers")
+        if len(between) < 2 or len(set(between)) != len(between):
+            raise InputError(f"{path}: lef.cuts.{cut} does not name two or more layers")
         cuts[cut] = tuple(between)
+
+    # device bodies: where a marker crosses a conductor, the conductor is a device and no net passes
+    bodies = {}
+    table = optional(values, "lef.device_bodies") or {}
+    if not isinstance(table, dict):
+        raise InputError(f"{path}: lef.device_bodies is not a table")
+    for layer in table:
+        bodies[layer] = words(values, f"lef.device_bodies.{layer}")
+
+    pin_access = read_pin_access(values, path)
 
     template = Template(
         path=path,
@@ -264,28 +318,64 @@ def build(values, path):
         row_site=row_site,
         boundary=words(values, "row.boundary", single=True)[0],
         rail_layers=rail_layers,
-        pin_layers=words(values, "pins.layer", single=True),
-        vertical_tracks=words(values, "pins.vertical_tracks"),
-        horizontal_tracks=words(values, "pins.horizontal_tracks"),
+        pin_access=pin_access,
+        min_access_points=count(values, "pins.min_access_points"),
         tracks=tracks,
-        access_size=positive(values, "pins.access_size"),
         nwell_overhang=values.number("nwell.overhang"),
+        window=positive(values, "wells.window"),
+        conductors=words(values, "lef.conductors") if optional(values, "lef.conductors") is not None else [],
+        bodies=bodies,
         tap_cells=tap_cells,
     )
 
     # every layer that a check uses must have a GDS number
     named = [template.boundary, *[layer for layer, _ in rail_layers], *template.pin_layers, *template.routing]
-    named += [layer for pair in cuts.values() for layer in pair] + list(cuts) + ["nwell", *row.implants]
-    named += template.vertical_tracks + template.horizontal_tracks
+    named += [layer for group in cuts.values() for layer in group] + list(cuts) + ["nwell", *row.implants]
+    for access in pin_access.values():
+        named += [access.cut, *access.vertical, *access.horizontal]
     named += [layer for site in sites.values() for layer in site.implants or {}]
     named += ["tap"] if tap_cells else []
-    named += template.drawn_wells
+    named += template.drawn_wells + template.conductors
+    named += list(bodies) + [layer for markers in bodies.values() for layer in markers]
     for name in named:
         template.layer(name)
-    for name in template.vertical_tracks:
-        if "X" not in tracks.get(name, {}):
-            raise InputError(f"{path}: vertical track layer {name} has no X tracks")
-    for name in template.horizontal_tracks:
-        if "Y" not in tracks.get(name, {}):
-            raise InputError(f"{path}: horizontal track layer {name} has no Y tracks")
+    for access in pin_access.values():
+        for name in access.vertical:
+            if "X" not in tracks.get(name, {}):
+                raise InputError(f"{path}: vertical track layer {name} has no X tracks")
+        for name in access.horizontal:
+            if "Y" not in tracks.get(name, {}):
+                raise InputError(f"{path}: horizontal track layer {name} has no Y tracks")
     return template
+
+
+def count(values, key):
+    value = values.get(key)
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise InputError(f"{values.path}: {key} must be a whole number of 1 or more ({value!r})")
+    return value
+
+
+def read_pin_access(values, path):
+    """Read [pins]: the layers a signal pin may lie on, and the access of each"""
+    layers = words(values, "pins.layers")
+    table = optional(values, "pins.access")
+    if not isinstance(table, dict):
+        raise InputError(f"{path}: pins.access is not a table of pin layers")
+    unstated = [layer for layer in layers if layer not in table]
+    if unstated:
+        raise InputError(f"{path}: pin layer {', '.join(unstated)} has no pins.access table")
+    extra = [layer for layer in table if layer not in layers]
+    if extra:
+        raise InputError(f"{path}: pins.access.{extra[0]} is not a layer of pins.layers")
+    access = {}
+    for layer in layers:
+        key = f"pins.access.{layer}"
+        access[layer] = PinAccess(
+            layer=layer,
+            cut=words(values, f"{key}.cut", single=True)[0],
+            size=positive(values, f"{key}.size"),
+            vertical=words(values, f"{key}.vertical_tracks"),
+            horizontal=words(values, f"{key}.horizontal_tracks"),
+        )
+    return access

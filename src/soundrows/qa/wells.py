@@ -8,7 +8,7 @@ from .geometry import box_region, covered, describe_box, span_at
 
 
 def run(template, cell):
-    site = outline.site(template, cell)
+    site = outline.row_site(template, cell)
     width = outline.width(template, cell)
     overhang = cell.units(template.nwell_overhang)
     tap = template.tap_cells.get(cell.name)

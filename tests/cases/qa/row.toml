@@ -81,21 +81,32 @@ met3 = { X = [0.34, 0.68], Y = [0.34, 0.68] }
 met4 = { X = [0.46, 0.92], Y = [0.46, 0.92] }
 met5 = { X = [1.70, 3.40], Y = [1.70, 3.40] }
 
-# signal pins and their access points
+# signal pins: the layers they may lie on and the access points the grid check counts
 [pins]
-layer = "li1"
-horizontal_tracks = ["met1"]
-vertical_tracks = ["li1", "met2"]
-access_cut = "mcon"
-access_size = 0.17
+layers = ["li1"]
 min_access_points = 2
 
-# abstract against layout: routing layers, the cuts that join them, and body layers
+# an li1 pin takes an mcon where an li1 or met2 column crosses a met1 row
+[pins.access.li1]
+cut = "mcon"
+size = 0.17
+vertical_tracks = ["li1", "met2"]
+horizontal_tracks = ["met1"]
+
+# abstract against layout: routing and conducting layers, the cuts that join them, the
+# device bodies that cut a conductor in two (a gate its diffusion), and body layers
 [lef]
 routing = ["li1", "met1", "met2"]
-cuts = { mcon = ["li1", "met1"], via = ["met1", "met2"] }
+conductors = ["poly", "diff", "tap"]
+device_bodies = { diff = ["poly"] }
+cuts = { licon = ["poly", "diff", "tap", "li1"], mcon = ["li1", "met1"], via = ["met1", "met2"] }
 wells = ["nwell", "pwell"]
 drawn_wells = ["nwell"]
+
+# wells and implants are judged in a window this wide at each cell side: nwell.2a (1.27 um),
+# the widest well or implant rule of the kit's deck that reaches across a junction
+[wells]
+window = 1.27
 
 # nwell, x from -overhang to W + overhang
 [nwell]
