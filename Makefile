@@ -135,7 +135,8 @@ qa-kit-%: venv
 		grep -E '$(QA_KIT_SUMMARY)' build/qa/$*.txt; \
 		if [ $$code -gt 1 ]; then tail -n 5 build/qa/$*.txt; exit 1; fi
 
-# Committed reports of the kit libraries, each with its run's time
+# Committed reports of the kit libraries, each with its run's time and the labelled
+# precision sample; python -m soundrows.qa.sample prints a sample to label
 qa-kits: venv
 	@mkdir -p build/qa reports
 	@for lib in $(QA_KITS); do \
@@ -144,7 +145,7 @@ qa-kits: venv
 		PDK_ROOT=$(PDK_ROOT) /usr/bin/time -v -o build/qa/$$lib.time $(VENV)/bin/sound-rows qa templates/$$lib.toml > build/qa/$$lib.txt 2>&1; \
 		code=$$?; [ $$code -le 1 ] || { tail -n 5 build/qa/$$lib.txt; exit 1; }; \
 		$(VENV_PYTHON) -m soundrows.qa.summary build/qa/$$lib/findings.json build/qa/$$lib.time \
-			--command "/usr/bin/time -v $$command" > build/qa/$$lib.md || exit 1; \
+			--command "/usr/bin/time -v $$command" --labels reports/qa-$$lib.labels.toml > build/qa/$$lib.md || exit 1; \
 		cp build/qa/$$lib.md reports/qa-$$lib.md; \
 		echo "qa-kits: wrote reports/qa-$$lib.md"; \
 	done

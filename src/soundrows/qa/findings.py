@@ -2,6 +2,9 @@
 
 import json
 from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from .errors import InputError
 
 
 @dataclass
@@ -41,3 +44,17 @@ class Report:
             "listed": self.listed,
         }
         path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def read_findings(path):
+    """Read a findings.json that the kit wrote"""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    for key in ("library", "checks", "findings", "listed"):
+        if key not in data:
+            raise InputError(f"{path}: no {key}")
+    return data
