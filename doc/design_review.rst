@@ -1,7 +1,7 @@
 Design review
 =============
 
-:Findings: DR-1 to DR-26
+:Findings: DR-1 to DR-26, DR-28 to DR-30, DR-34 to DR-36
 
 The design review of the sr16 architecture, with its later rounds, numbers its findings
 from DR-1 on, and each finding was fixed in the architecture itself. The table below
@@ -109,8 +109,8 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        diffusions, and the kit templates state the bands of the kits' taps the same way.
        The abutment check, where a tap meets its neighbours, is not built.
      - ``tests/test_template.py::test_tap_bands``,
-       ``tests/test_qa_checks.py::test_tap_band_edge``,
-       ``tests/test_qa_checks.py::test_tap_diffusion_moved``,
+       ``tests/test_qa_wells.py::test_tap_band_edge``,
+       ``tests/test_qa_wells.py::test_tap_diffusion_moved``,
        ``tests/test_qa_kits.py::test_kit_tap_judged_by_its_own_bands``, signoff's drc and
        abutment in CI's ``signoff run signoff/sr16.toml``, ``brief:qa:abutment``
    * - DR-8
@@ -355,3 +355,83 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - ``make studies``, whose run and commit ``doc/sizing.md`` names,
        ``doc/circuits.md``, ``tests/test_sizing.py``,
        ``tests/test_char.py::test_runs_start_up_as_the_kit_does``
+   * - DR-28
+     - sky130_fd_sc_hd__sdfrtp_2, whose psdm starts at the stated 1.355 um at both cell
+       edges and is notched up to 1.935 um only inside the cell. A wells check that takes
+       the narrowest band across the whole width reports the edge at 1.935, and all 14
+       wells findings of a labelled sample of hd and hdll were false in the same way.
+     - medium
+     - The wells check judges each band in a window at the left and at the right edge,
+       1.27 um wide (nwell.2a, the widest well or implant rule of the kit's deck that
+       reaches across a junction). Notches and islands beyond both windows are left to
+       DRC. ``doc/qa.md`` names the rules and the width.
+     - ``tests/test_qa_wells.py``,
+       ``tests/test_qa_kits.py::test_notch_inside_a_cell_is_not_a_band_edge``, the
+       precision sample in ``reports/qa-sky130_fd_sc_hd.md`` from ``make qa-kits``
+   * - DR-29
+     - A kit template that does not state the row as the library draws it: a met1 signal
+       pin drawn so on purpose (sky130_fd_sc_hd__sdfrtp_2 RESET_B) reported as a pin
+       with no li1 shape, labels on the met3 and met5 label purposes reported as missing,
+       the middle rail of a two-row cell reported as a short one-row rail, an li1 piece
+       joined to its pin through licon and poly reported as a LEF pin that differs from
+       the layout, and every pin of a library that keeps its labels in a child cell
+       reported as unlabelled. A labelled sample found 16 of 45 findings true.
+     - medium
+     - The template lists the pin layers with the contact and tracks of each, every label
+       purpose, and the rails and bands of each site, with the under-rail only where the
+       library draws one. Pin nets follow poly, diffusion and tap through licon, and a
+       poly resistor marker cuts its poly. Labels are read at any depth, except those of
+       a child cell that is itself a macro. Each kit report carries a precision sample,
+       labelled by reading the cells, with a command that prints it again.
+     - ``tests/test_qa_grid.py``, ``tests/test_qa_lef.py``, ``tests/test_qa_checks.py``,
+       ``tests/test_qa_kits.py::test_met1_pin_drawn_on_purpose``,
+       ``tests/test_qa_kits.py::test_probe_labels_on_met3_and_met5_purposes``,
+       ``tests/test_qa_kits.py::test_middle_rail_of_two_row_cells``,
+       ``tests/test_qa_kits.py::test_pin_joined_through_poly``,
+       ``tests/test_qa_kits.py::test_committed_sample_is_labelled``,
+       ``tests/test_qa_sample.py``
+   * - DR-30
+     - sky130_fd_sc_hd__o211a_4 A1, a U-shaped pin whose vertical tracks fit a contact
+       only in its bar and whose horizontal tracks fit one only in its legs. Tested apart,
+       the two directions pass a pin that no contact can reach, and 14 hd pins are like
+       it.
+     - high
+     - The grid check counts crossings of a vertical and a horizontal track at which the
+       contact's square lies wholly inside the pin, with the code that the pinaccess
+       check will use to count access points (``src/soundrows/qa/access.py``).
+     - ``tests/test_qa_grid.py``,
+       ``tests/test_qa_kits.py::test_pin_with_no_track_crossing``, the planted fault
+       pin_off_track in signoff's faults check
+   * - DR-34
+     - licon also lands on diffusion, and a diffusion runs unbroken under its gate, so a
+       net that follows every conducting layer joins sr16_inv_2's Y to the nfet's drain,
+       channel and source, and on to VGND and VPWR.
+     - medium
+     - The template names the device bodies that cut a conductor in two: poly cuts the
+       diffusion under it, and in the kit templates the poly resistor markers (66/13,
+       66/15) cut their poly, as in the kit's conb_1 tie cell. No net is followed through
+       a well.
+     - ``tests/test_qa_lef.py``,
+       ``tests/test_qa_kits.py::test_tie_outputs_stop_at_the_poly_resistor``,
+       ``tests/test_qa_kits.py::test_sr16_has_no_finding``
+   * - DR-35
+     - A two-stage cell with its nwell erased over a 1.3 um strip between the stages,
+       clean in DRC alone (the nwell spacing is 1.27 um) and at every junction, with the
+       stated bands in both edge windows. The cells to its right are then tied from one
+       side only, up to twice the tap distance.
+     - high
+     - Each band must be one connected piece from the left window to the right, and a
+       band that is not is a wells finding of its own kind.
+     - ``tests/test_qa_wells.py``
+   * - DR-36
+     - lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4 and
+       lpflow_lsbuf_lh_isowell_tap_4 of sky130_fd_sc_hd are 5.44 um high on the one-row
+       site unithd, so a rule keyed on the double-height site still reports their middle
+       rail as short.
+     - medium
+     - A cell's rails and bands are taken from the template site of its height, whatever
+       site its LEF names. The site check still reports the height against the named
+       site, because that is what the LEF says.
+     - ``tests/test_qa_checks.py``,
+       ``tests/test_qa_kits.py::test_middle_rail_of_two_row_cells``,
+       ``tests/test_qa_kits.py::test_hd_double_height_cells``

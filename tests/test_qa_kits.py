@@ -11,6 +11,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from soundrows.qa.sample import draw, line, read_labels
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECKS = ["grid", "site", "rails", "wells", "lef"]
 ENVIRONMENT = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
@@ -180,3 +182,73 @@ def test_kit_tap_judged_by_its_own_bands(kit_runs, library):
     wells = [f["message"] for f in kit_runs[library]["findings"] if f["cell"] == tap and f["check"] == "wells"]
     print(f"{tap} wells findings: {wells}")
     assert wells == []
+
+
+# the cases of the labelled sample, each as the library draws it
+
+def findings_of(run, cell, check):
+    return [f"{finding['kind']}: {finding['message']}" for finding in run["findings"] if finding["cell"] == cell and finding["check"] == check]
+
+
+def test_notch_inside_a_cell_is_not_a_band_edge(kit_runs):
+    wells = findings_of(kit_runs["sky130_fd_sc_hd"], "sky130_fd_sc_hd__sdfrtp_2", "wells")
+    print(f"sdfrtp_2 wells findings: {wells}")
+    assert not [message for message in wells if "psdm" in message]
+
+
+def test_met1_pin_drawn_on_purpose(kit_runs):
+    grid = findings_of(kit_runs["sky130_fd_sc_hd"], "sky130_fd_sc_hd__sdfrtp_2", "grid")
+    print(f"sdfrtp_2 grid findings: {grid}")
+    assert not [message for message in grid if "RESET_B" in message]
+
+
+@pytest.mark.parametrize("library", KITS)
+def test_probe_labels_on_met3_and_met5_purposes(kit_runs, library):
+    for cell in (f"{library}__probe_p_8", f"{library}__probec_p_8"):
+        lef = findings_of(kit_runs[library], cell, "lef")
+        print(f"{cell} lef findings: {lef}")
+        assert not [message for message in lef if message.startswith("pin-label")]
+
+
+@pytest.mark.parametrize(
+    "library, cells",
+    [
+        ("sky130_fd_sc_hd", ["lpflow_lsbuf_lh_hl_isowell_tap_1", "lpflow_lsbuf_lh_isowell_tap_4", "lpflow_lsbuf_lh_isowell_4"]),
+        ("sky130_fd_sc_hdll", ["muxb8to1_4", "muxb16to1_1"]),
+    ],
+)
+def test_middle_rail_of_two_row_cells(kit_runs, library, cells):
+    for name in cells:
+        rails = findings_of(kit_runs[library], f"{library}__{name}", "rails")
+        print(f"{name} rails findings: {rails}")
+        assert rails == []
+
+
+def test_pin_joined_through_poly(kit_runs):
+    lef = findings_of(kit_runs["sky130_fd_sc_hd"], "sky130_fd_sc_hd__a31oi_2", "lef")
+    print(f"a31oi_2 lef findings: {lef}")
+    assert lef == []
+
+
+@pytest.mark.parametrize("library", KITS)
+def test_tie_outputs_stop_at_the_poly_resistor(kit_runs, library):
+    lef = findings_of(kit_runs[library], f"{library}__conb_1", "lef")
+    print(f"conb_1 lef findings: {lef}")
+    assert lef == []
+
+
+def test_pin_with_no_track_crossing(kit_runs):
+    grid = findings_of(kit_runs["sky130_fd_sc_hd"], "sky130_fd_sc_hd__o211a_4", "grid")
+    print(f"o211a_4 grid findings: {grid}")
+    assert any(message.startswith("pin-off-track: pin A1 has no track crossing") for message in grid)
+
+
+@pytest.mark.parametrize("library", KITS)
+def test_committed_sample_is_labelled(kit_runs, library):
+    labels = ROOT / "reports" / f"qa-{library}.labels.toml"
+    seed, known = read_labels(labels)
+    drawn = draw(kit_runs[library]["findings"], seed)
+    unlabelled = [line(finding) for finding in drawn if line(finding) not in known]
+    print(f"{library}: {len(drawn)} drawn with seed {seed}, {len(unlabelled)} without a label in {labels.name}")
+    print("\n".join(unlabelled))
+    assert unlabelled == []

@@ -69,7 +69,7 @@ Each report names the command and commit that made it. CI does not rerun the stu
 
 ## QA kit
 
-`sound-rows qa TEMPLATE` checks every cell of a library against the row its template states: grid, site, rails, wells, and the LEF against the GDS. It prints one line per finding, writes `build/qa/LIBRARY/findings.json`, and exits 0 with no finding, 1 with findings and 2 when an input can't be read. [doc/qa.md](doc/qa.md) describes the checks and the template files in `templates/`. `make qa-kits` runs it on sky130_fd_sc_hd and sky130_fd_sc_hdll and writes `reports/qa-sky130_fd_sc_hd.md` and `reports/qa-sky130_fd_sc_hdll.md` with the run's time and commit. CI does not rewrite those reports.
+`sound-rows qa TEMPLATE` checks every cell of a library against the row its template states: grid, site, rails, wells, and the LEF against the GDS. It prints one line per finding, writes `build/qa/LIBRARY/findings.json`, and exits 0 with no finding, 1 with findings and 2 when an input can't be read. [doc/qa.md](doc/qa.md) describes the checks and the template files in `templates/`. `make qa-kits` runs it on sky130_fd_sc_hd and sky130_fd_sc_hdll and writes `reports/qa-sky130_fd_sc_hd.md` and `reports/qa-sky130_fd_sc_hdll.md` with the run's time and commit and a precision sample, findings drawn with a fixed seed and labelled true or false by reading the cells. The labels are kept in `reports/qa-LIBRARY.labels.toml`, and `python -m soundrows.qa.sample` prints the drawn findings with the geometry to read, so that a changed kit can be labelled again. CI does not rewrite those reports, but a test fails when a finding that the committed seed draws has no label.
 
 ## Routed test block
 
