@@ -9,7 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "qa"))
 
 from qarun import clean, judged, qa  # noqa: E402
-from rowcells import SITE, box, logic_cell, tap_cell  # noqa: E402
+from rowcells import SITE, box, logic_cell, tap_cell, write_gds, write_lef, write_template  # noqa: E402
+
+import cells_extra as extra  # noqa: E402
+from soundrows.qa.template import load  # noqa: E402
 
 WIDTH = 3 * SITE
 
@@ -109,3 +112,107 @@ def test_rail_missing(tmp_path, capsys):
     del cell.shapes["VPWR met1"]
     run = qa(capsys, tmp_path, [cell], "rails")
     judged(run, "missing", "VPWR met1 rail at y = 5.44 is missing")
+
+
+# rails and bands by cell height
+
+@pytest.mark.parametrize(
+    "broken, finding",
+    [
+        (None, None),
+        ("middle li1", None),
+        ("middle met1", "VPWR met1 rail at y = 5.44 does not run across the cell width 1.38 (covers x 0 to 0.6, 0.7 to 1.38)"),
+        ("high li1", "VGND li1 rail at y = 10.88 does not run across the cell width 1.38 (covers x 0 to 0.6, 0.7 to 1.38)"),
+        ("low met1", "VGND met1 rail at y = 0 does not run across the cell width 1.38 (covers x 0 to 0.6, 0.7 to 1.38)"),
+    ],
+    ids=["whole", "middle-li1-break", "middle-met1-break", "top-li1-break", "bottom-met1-break"],
+)
+def test_two_row_cell_rails_by_height(tmp_path, capsys, broken, finding):
+    cell = extra.two_row_cell()
+    if broken:
+        layer = broken.split()[1]
+        centre = {"low": 0.0, "middle": 5.44, "high": 10.88}[broken.split()[0]]
+        cell.cutouts.append((layer, box(0.6, centre - 0.3, 0.7, centre + 0.3)))
+    run = extra.qa(capsys, tmp_path, [cell], "rails", "wells", replace=extra.two_rows())
+    if finding is None:
+        clean(run)
+    else:
+        judged(run, "short", finding)
+        assert run.kinds() == ["short"]
+
+
+def test_two_row_cell_without_under_wants_li1_in_the_middle(tmp_path, capsys):
+    cell = extra.two_row_cell()
+    cell.cutouts.append(("li1", box(0.6, 5.14, 0.7, 5.74)))
+    run = extra.qa(capsys, tmp_path, [cell], "rails", replace=extra.two_rows(under=None))
+    judged(run, "short", "VPWR li1 rail at y = 5.44 does not run across the cell width 1.38")
+
+
+@pytest.mark.parametrize("edge, stated", [("lower", 2.5), ("upper", extra.DOUBLE_TOP)])
+def test_two_row_cell_bands_by_height(tmp_path, capsys, edge, stated):
+    cell = extra.two_row_cell()
+    low, high = (2.505, extra.DOUBLE_TOP) if edge == "lower" else (2.50, extra.DOUBLE_TOP + 0.005)
+    cell.shapes["nwell"] = ("nwell", box(-0.19, low, cell.width + 0.19, high))
+    run = extra.qa(capsys, tmp_path, [cell], "wells", replace=extra.two_rows())
+    found = 2.505 if edge == "lower" else extra.DOUBLE_TOP + 0.005
+    judged(run, "edge", f"nwell band 2.5 to {extra.DOUBLE_TOP:g}: {edge} edge at {found:g}", f"stated {stated:g}")
+
+
+@pytest.mark.parametrize(
+    "height, double, reason",
+    [
+        (extra.DOUBLE_HEIGHT, True, None),
+        (extra.DOUBLE_HEIGHT + 0.005, True, "no site of the template is 10.885 high"),
+        (extra.DOUBLE_HEIGHT - 0.005, True, "no site of the template is 10.875 high"),
+        (extra.DOUBLE_HEIGHT, False, "no site of the template is 10.88 high"),
+    ],
+    ids=["double-site", "one-step-taller", "one-step-shorter", "no-double-site"],
+)
+def test_cell_of_no_site_height_is_listed(tmp_path, capsys, height, double, reason):
+    cell = extra.two_row_cell(height=height)
+    run = extra.qa(capsys, tmp_path, [cell], "rails", "wells", replace=extra.two_rows() if double else ())
+    listed = extra.listed(tmp_path)
+    print(listed)
+    if reason is None:
+        clean(run)
+        assert listed == {}
+        return
+    assert run.code == 0
+    for check in ("rails", "wells"):
+        assert listed[f"not_checked_{check}"] == [{"cell": "qa_fill_dbl", "reason": reason}]
+        assert f"qa {check}: 0 cells checked, 0 findings, 1 not checked" in run.out
+
+
+# the site whose rails a cell follows
+
+def sites_template(folder, order):
+    """Write a template with two double-height sites, in ORDER, and load it"""
+    sites = ""
+    for name in order:
+        sites += f'[sites.{name}]\nwidth = 0.46\nheight = 10.88\nclass = "CORE"\nsymmetry = "Y"\n\n'
+    write_gds([logic_cell()], folder / "cells.gds")
+    write_lef([logic_cell()], folder / "cells.lef")
+    return load(write_template(folder, replace=[("# row and cell boundary\n", sites + "# row and cell boundary\n")]))
+
+
+@pytest.mark.parametrize("order", [("qa_double", "qa_double_iso"), ("qa_double_iso", "qa_double")], ids=["stated-first", "stated-second"])
+@pytest.mark.parametrize(
+    "height, named, chosen",
+    [
+        (10.88, "qa_double_iso", "qa_double_iso"),
+        (10.88, "qa_double", "qa_double"),
+        (10.88, "sr16_site", None),
+        (5.44, "qa_double_iso", "sr16_site"),
+        (5.44, None, "sr16_site"),
+        (10.885, "qa_double", "none"),
+    ],
+    ids=["named-iso", "named-double", "named-one-row", "short-named-double", "short-unnamed", "no-height"],
+)
+def test_site_of_a_cell(tmp_path, height, named, chosen, order):
+    template = sites_template(tmp_path, order)
+    site = template.site_of(height, named)
+    print(f"{height:g} um named {named}: {site and site.name}")
+    if chosen == "none":
+        assert site is None
+    else:
+        assert site.name == (chosen or order[0])

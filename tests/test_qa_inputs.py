@@ -17,6 +17,8 @@ sys.path.insert(0, str(CASES))
 
 from rowcells import box, logic_cell, tap_cell, write_gds, write_lef, write_library, write_template  # noqa: E402
 
+import cells_extra as extra  # noqa: E402
+
 
 @dataclass
 class Run:
@@ -211,6 +213,70 @@ def test_template_value_of_the_wrong_kind(tmp_path, capsys, old, new, key):
     write_library(tmp_path, [logic_cell()])
     template = write_template(tmp_path, replace=[(old, new)])
     refused(qa(capsys, template), template, key)
+
+
+# template keys of the pin layers, device bodies, wells and sites
+
+CUTS = 'cuts = { licon = ["poly", "diff", "tap", "li1"], mcon = ["li1", "met1"], via = ["met1", "met2"] }'
+BODIES = 'device_bodies = { diff = ["poly"] }'
+WINDOW = "[wells]\nwindow = 1.27\n"
+MINIMUM = "min_access_points = 2"
+
+
+@pytest.mark.parametrize(
+    "replace, texts",
+    [
+        ([('layers = ["li1"]', 'layers = ["li1", "met1"]')], ["pins.access.met1", "met1"]),
+        (extra.MET1_PINS[1:], ["pins.access.met1 is not a layer of pins.layers"]),
+        ([(CUTS, CUTS.replace('mcon = ["li1", "met1"]', 'mcon = ["li1"]'))], ["lef.cuts.mcon does not name two or more layers"]),
+        ([(CUTS, CUTS.replace('["poly", "diff", "tap", "li1"]', '["li1", "li1"]'))], ["lef.cuts.licon does not name two or more layers"]),
+        ([(BODIES, 'device_bodies = ["poly"]')], ["lef.device_bodies is not a table"]),
+        ([(BODIES, "device_bodies = []")], ["lef.device_bodies is not a table"]),
+        ([(BODIES, "device_bodies = 0")], ["lef.device_bodies is not a table"]),
+        ([(BODIES, 'device_bodies = { diff = "poly" }')], ["lef.device_bodies.diff is not a list of names"]),
+        ([(BODIES, 'device_bodies = { nwell = ["poly"] }')], ["lef.device_bodies.nwell", "lef.routing or lef.conductors"]),
+        ([(CUTS, "cuts = []")], ["lef.cuts is not a table"]),
+        ([('conductors = ["poly", "diff", "tap"]', 'conductors = ["poly", "diff", "tap", "nwell"]')], ["lef.routing or lef.conductors names the well nwell"]),
+        ([(WINDOW, "")], ["no wells.window"]),
+        ([(WINDOW, "[wells]\nwindow = 0\n")], ["wells.window must be positive (0)"]),
+        ([(WINDOW, "[wells]\nwindow = -1.27\n")], ["wells.window must be positive (-1.27)"]),
+        (extra.two_rows(under="{ VGND = [0.0, 5.44] }"), ["sites.qa_double.rails.under.VGND names a rail that sites.qa_double.rails.centre does not"]),
+        (extra.two_rows(under="{ VPWR = [10.88] }"), ["sites.qa_double.rails.under.VPWR names a rail"]),
+        (extra.two_rows(under="{ VDD = [0.0] }"), ["sites.qa_double.rails.under.VDD names a rail"]),
+        (extra.two_rows(under="{}"), ["sites.qa_double.rails.under is not a table of supplies"]),
+        ([(MINIMUM, "min_access_points = 0")], ["pins.min_access_points must be a whole number of 1 or more (0)"]),
+        ([(MINIMUM, "min_access_points = -2")], ["pins.min_access_points must be a whole number of 1 or more (-2)"]),
+        ([(MINIMUM, "min_access_points = 2.5")], ["pins.min_access_points must be a whole number of 1 or more (2.5)"]),
+        ([(MINIMUM, "min_access_points = 2.0")], ["pins.min_access_points must be a whole number of 1 or more (2.0)"]),
+        ([(MINIMUM, 'min_access_points = "2"')], ["pins.min_access_points must be a whole number of 1 or more ('2')"]),
+        ([(MINIMUM, "min_access_points = true")], ["pins.min_access_points must be a whole number of 1 or more (True)"]),
+        ([(MINIMUM + "\n", "")], ["no pins.min_access_points"]),
+        ([("grid = 0.005\n", "grid = 0.005\ntap_cells = []\n")], ["tap_cells is not a table of tap cells"]),
+    ],
+    ids=[
+        "access-missing", "access-unlisted", "cut-one-layer", "cut-one-layer-twice",
+        "bodies-list", "bodies-empty-list", "bodies-zero", "bodies-bare-name", "bodies-unfollowed-layer", "cuts-empty-list", "well-followed",
+        "window-missing", "window-zero", "window-negative",
+        "under-other-centre", "under-other-supply-rail", "under-unknown-supply", "under-empty",
+        "minimum-zero", "minimum-negative", "minimum-fraction", "minimum-float", "minimum-text", "minimum-boolean", "minimum-missing",
+        "tap-cells-list",
+    ],
+)
+def test_template_key_refused(tmp_path, capsys, replace, texts):
+    write_library(tmp_path, [logic_cell()])
+    template = write_template(tmp_path, replace=replace)
+    refused(qa(capsys, template), template, *texts)
+
+
+@pytest.mark.parametrize(
+    "replace",
+    [[], extra.MET1_PINS, extra.RESISTOR, extra.two_rows(), [(MINIMUM, "min_access_points = 1")], [(BODIES, "device_bodies = {}")]],
+    ids=["row", "met1-pins", "resistor", "double-site", "minimum-one", "no-bodies"],
+)
+def test_template_keys_accepted(tmp_path, capsys, replace):
+    write_library(tmp_path, [logic_cell()])
+    template = write_template(tmp_path, replace=replace)
+    assert qa(capsys, template).code == 0
 
 
 # options

@@ -88,8 +88,10 @@ class Connectivity:
         self.polygons = {}
         for layer in dict.fromkeys([*template.routing, *template.conductors]):
             merged = cell.region(template.layer(layer))
+
+            # Cut into a copy, because the cell's own region is shared with the other checks
             for marker in template.bodies.get(layer, []):
-                merged -= cell.region(template.layer(marker))
+                merged = merged - cell.region(template.layer(marker))
             self.polygons[layer] = list(merged.each())
             self.graph.add_nodes_from((layer, index) for index in range(len(self.polygons[layer])))
 

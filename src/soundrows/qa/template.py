@@ -272,7 +272,10 @@ def build(values, path):
             raise InputError(f"{path}: tracks.{layer} has a pitch that is not positive")
 
     tap_cells = {}
-    for name in optional(values, "tap_cells") or {}:
+    table = optional(values, "tap_cells")
+    if table is not None and not isinstance(table, dict):
+        raise InputError(f"{path}: tap_cells is not a table of tap cells")
+    for name in table or {}:
         key = f"tap_cells.{name}"
         implants = {layer: pairs(values, f"{key}.{layer}") for layer in ("nsdm", "psdm")}
         taps = []
@@ -283,7 +286,8 @@ def build(values, path):
 
     # cuts join every layer they name that they overlap (licon: poly, diff, tap and li1)
     cuts = {}
-    table = optional(values, "lef.cuts") or {}
+    table = optional(values, "lef.cuts")
+    table = {} if table is None else table
     if not isinstance(table, dict):
         raise InputError(f"{path}: lef.cuts is not a table")
     for cut in table:
@@ -293,12 +297,21 @@ def build(values, path):
         cuts[cut] = tuple(between)
 
     # device bodies: where a marker crosses a conductor, the conductor is a device and no net passes
+    routing = words(values, "lef.routing")
+    conductors = words(values, "lef.conductors") if optional(values, "lef.conductors") is not None else []
+    well_layers = words(values, "lef.wells") if optional(values, "lef.wells") is not None else []
+    followed = [layer for layer in [*routing, *conductors] if layer in well_layers]
+    if followed:
+        raise InputError(f"{path}: lef.routing or lef.conductors names the well {followed[0]}, and no net is followed through a well")
     bodies = {}
-    table = optional(values, "lef.device_bodies") or {}
+    table = optional(values, "lef.device_bodies")
+    table = {} if table is None else table
     if not isinstance(table, dict):
         raise InputError(f"{path}: lef.device_bodies is not a table")
     for layer in table:
         bodies[layer] = words(values, f"lef.device_bodies.{layer}")
+        if layer not in routing and layer not in conductors:
+            raise InputError(f"{path}: lef.device_bodies.{layer} cuts a layer that is not in lef.routing or lef.conductors")
 
     pin_access = read_pin_access(values, path)
 
@@ -310,9 +323,9 @@ def build(values, path):
         gds_files=file_list(values, "files.gds", folder),
         layers=layers,
         label_layers=label_layers,
-        routing=words(values, "lef.routing"),
+        routing=routing,
         cuts=cuts,
-        well_layers=words(values, "lef.wells") if optional(values, "lef.wells") is not None else [],
+        well_layers=well_layers,
         drawn_wells=words(values, "lef.drawn_wells") if optional(values, "lef.drawn_wells") is not None else [],
         sites=sites,
         row_site=row_site,
@@ -323,7 +336,7 @@ def build(values, path):
         tracks=tracks,
         nwell_overhang=values.number("nwell.overhang"),
         window=positive(values, "wells.window"),
-        conductors=words(values, "lef.conductors") if optional(values, "lef.conductors") is not None else [],
+        conductors=conductors,
         bodies=bodies,
         tap_cells=tap_cells,
     )
@@ -364,7 +377,7 @@ def read_pin_access(values, path):
         raise InputError(f"{path}: pins.access is not a table of pin layers")
     unstated = [layer for layer in layers if layer not in table]
     if unstated:
-        raise InputError(f"{path}: pin layer {', '.join(unstated)} has no pins.access table")
+        raise InputError(f"{path}: pins.layers lists {unstated[0]}, which has no pins.access.{unstated[0]} table")
     extra = [layer for layer in table if layer not in layers]
     if extra:
         raise InputError(f"{path}: pins.access.{extra[0]} is not a layer of pins.layers")
