@@ -6,9 +6,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 import rowcells
-from qarun import Run
-from rowcells import DBU, HEIGHT, LI_RAIL, OVERHANG, RAIL, SITE, WELL_EDGE, Cell, Pin, box, polygon, units, write_lef, write_template
-from soundrows.qa.run import main
+from qarun import run_kit
+from rowcells import DBU, HEIGHT, LI_RAIL, OVERHANG, RAIL, SITE, WELL_EDGE, Cell, Pin, box, units, write_lef, write_template
 
 LAYERS = {**rowcells.LAYERS, "poly_res": (66, 13), "via2": (69, 44), "met3": (70, 20)}
 LABEL_LAYERS = {**rowcells.LABEL_LAYERS, "met3": (70, 5)}
@@ -86,18 +85,8 @@ def two_row_cell(name="qa_fill_dbl", sites=3, height=DOUBLE_HEIGHT):
 # GDS
 
 def insert(layout, target, cell, shift=(0.0, 0.0)):
-    """Draw CELL's shapes and labels into TARGET, moved by SHIFT in um"""
-    move = kdb.Trans(units(shift[0]), units(shift[1]))
-    regions = {}
-    for layer, points in cell.shapes.values():
-        regions.setdefault(layer, kdb.Region()).insert(polygon(points))
-    for layer, points in cell.cutouts:
-        regions[layer] -= kdb.Region(polygon(points))
-    for layer, region in regions.items():
-        target.shapes(layout.layer(*LAYERS[layer])).insert(region.transformed(move))
-    for text, (layer, x, y) in cell.labels.items():
-        label = kdb.Text(text, kdb.Trans(units(x), units(y))).transformed(move)
-        target.shapes(layout.layer(*LABEL_LAYERS[layer])).insert(label)
+    """Draw CELL's shapes and labels into TARGET, moved by SHIFT in um, with the extra layers"""
+    rowcells.draw_into(layout, target, cell, shift, LAYERS, LABEL_LAYERS)
 
 
 def write_gds(cells, path, depth=0, step=(1.0, 2.0), placements=None):
@@ -135,18 +124,7 @@ def qa(capsys, folder, cells, *checks, lef_cells=None, replace=(), **drawing):
     write_gds(cells, folder / "cells.gds", **drawing)
     write_lef(cells if lef_cells is None else lef_cells, folder / "cells.lef")
     template = write_template(folder, replace=replace)
-    output = folder / "qa"
-    argv = [str(template), "--output", str(output)]
-    if checks:
-        argv += ["--checks", *checks]
-    print("sound-rows qa", " ".join(argv))
-    code = main(argv)
-    out, err = capsys.readouterr()
-    print(out + err)
-    report = output / "findings.json"
-    findings = json.loads(report.read_text())["findings"] if report.exists() else []
-    print(f"exit {code}, findings: {[(f['cell'], f['kind']) for f in findings]}")
-    return Run(code, out, err, findings)
+    return run_kit(capsys, template, checks)
 
 
 def listed(folder):

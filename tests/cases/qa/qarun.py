@@ -2,6 +2,7 @@
 
 import json
 from dataclasses import dataclass
+from pathlib import Path
 
 from soundrows.qa.run import main
 from rowcells import write_library
@@ -23,8 +24,12 @@ class Run:
 
 def qa(capsys, folder, cells, *checks, lef_cells=None):
     """Write CELLS as a library in FOLDER and run the kit on it"""
-    template = write_library(folder, cells, lef_cells)
-    output = folder / "qa"
+    return run_kit(capsys, write_library(folder, cells, lef_cells), checks)
+
+
+def run_kit(capsys, template, checks):
+    """Run the kit on TEMPLATE, writing the findings beside it"""
+    output = Path(template).parent / "qa"
     argv = [str(template), "--output", str(output)]
     if checks:
         argv += ["--checks", *checks]

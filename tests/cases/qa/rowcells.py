@@ -119,16 +119,23 @@ def polygon(points):
 
 def draw(layout, cell):
     target = layout.create_cell(cell.name)
+    draw_into(layout, target, cell)
+    return target
+
+
+def draw_into(layout, target, cell, shift=(0.0, 0.0), layers=LAYERS, label_layers=LABEL_LAYERS):
+    """Draw CELL's shapes and labels into TARGET, moved by SHIFT in um"""
+    move = kdb.Trans(units(shift[0]), units(shift[1]))
     regions = {}
     for layer, points in cell.shapes.values():
         regions.setdefault(layer, kdb.Region()).insert(polygon(points))
     for layer, points in cell.cutouts:
         regions[layer] -= kdb.Region(polygon(points))
     for layer, region in regions.items():
-        target.shapes(layout.layer(*LAYERS[layer])).insert(region)
+        target.shapes(layout.layer(*layers[layer])).insert(region.transformed(move))
     for text, (layer, x, y) in cell.labels.items():
-        target.shapes(layout.layer(*LABEL_LAYERS[layer])).insert(kdb.Text(text, kdb.Trans(units(x), units(y))))
-    return target
+        label = kdb.Text(text, kdb.Trans(units(x), units(y))).transformed(move)
+        target.shapes(layout.layer(*label_layers[layer])).insert(label)
 
 
 def write_gds(cells, path, wrapper=None):
