@@ -368,3 +368,25 @@ def test_inputs_unchanged(tmp_path, capsys):
         print(f"unchanged: {path.name}")
         assert path.read_bytes() == before[path]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["cells.gds", "cells.lef", "qa", "row.toml"]
+
+
+# well-tap cells
+
+@pytest.mark.parametrize("stated", [True, False], ids=["tap-stated", "tap-unstated"])
+def test_well_tap_cell_without_its_bands(tmp_path, capsys, stated):
+    cells = [logic_cell(), tap_cell()]
+    template = write_library(tmp_path, cells)
+    lef = tmp_path / "cells.lef"
+    lef.write_text(lef.read_text().replace("MACRO qa_tap_1\n  CLASS CORE ;", "MACRO qa_tap_1\n  CLASS CORE WELLTAP ;"))
+    if not stated:
+        template = write_template(tmp_path, replace=[("[tap_cells.qa_tap_1]", "[tap_cells.qa_inv_2]")])
+    run = qa(capsys, template, "--checks", "wells")
+    report = json.loads(run.report.read_text())
+    if stated:
+        assert run.code == 0
+        assert report["checks"]["wells"] == {"cells": 2, "findings": 0, "not_checked": 0}
+    else:
+        listed = report["listed"]["not_checked_wells"]
+        print(listed)
+        assert listed == [{"cell": "qa_tap_1", "reason": "a well-tap cell whose own bands the template does not state"}]
+

@@ -246,7 +246,7 @@ def test_pin_with_no_track_crossing(kit_runs):
 @pytest.mark.parametrize("library", KITS)
 def test_committed_sample_is_labelled(kit_runs, library):
     labels = ROOT / "reports" / f"qa-{library}.labels.toml"
-    seed, known = read_labels(labels)
+    seed, known, _ = read_labels(labels)
     drawn = draw(kit_runs[library]["findings"], seed)
     unlabelled = [line(finding) for finding in drawn if line(finding) not in known]
     print(f"{library}: {len(drawn)} drawn with seed {seed}, {len(unlabelled)} without a label in {labels.name}")

@@ -310,3 +310,32 @@ def test_spare_cell_does_not_take_its_macros_labels(tmp_path, capsys, pin_a):
         assert [finding["cell"] for finding in run.findings] == ["qa_spare_6"]
     else:
         clean(run)
+
+
+# body pins and metal shorts
+
+@pytest.mark.parametrize("use, finding", [("POWER", False), ("SIGNAL", True)])
+def test_body_pin_given_as_a_signal(tmp_path, capsys, use, finding):
+    cell = logic_cell()
+    cell.pins["VPB"] = Pin(use, "INOUT", {"nwell": [box(0, 2.50, WIDTH, 5.44)]})
+    cell.labels["VPB"] = ("nwell", 0.69, 3.97)
+    run = qa(capsys, tmp_path, [cell], "lef", "grid")
+    assert "pin-layer" not in run.kinds()
+    if finding:
+        judged(run, "pin-use", "pin VPB lies only on nwell but its USE is SIGNAL")
+    else:
+        clean(run)
+
+
+@pytest.mark.parametrize("stated", [True, False], ids=["short-stated", "short-unstated"])
+def test_metal_short_left_out_of_obs(tmp_path, capsys, stated):
+    cell = logic_cell()
+    cell.shapes["strap"] = ("met1", box(0.95, 1.0, 1.25, 1.4))
+    cell.shapes["short"] = ("met1_short", box(1.05, 1.0, 1.15, 1.4))
+    cell.obstructions["met1"] = [box(0.95, 1.0, 1.05, 1.4), box(1.15, 1.0, 1.25, 1.4)]
+    run = extra.qa(capsys, tmp_path, [cell], "lef", replace=extra.MET1_SHORT if stated else ())
+    if stated:
+        clean(run)
+    else:
+        judged(run, "obs", "met1: 0.0400 um2 of drawn shapes under no pin or OBS, within (1.050, 1.000) to (1.150, 1.400)")
+

@@ -89,8 +89,9 @@ evidence = "the notch lies beyond both windows"
 
 
 def test_labels_read(tmp_path):
-    seed, labels = read_labels(labels_file(tmp_path, GOOD))
-    print(seed, labels)
+    seed, labels, notes = read_labels(labels_file(tmp_path, GOOD + '\n[note]\n"wells edge" = "implant edges follow the devices"\n'))
+    print(seed, labels, notes)
+    assert notes == {"wells edge": "implant edges follow the devices"}
     assert seed == 7
     assert labels["qa wells nokit_edge_1: edge: edge 1"] == Label("false", "the notch lies beyond both windows")
 
@@ -104,9 +105,10 @@ def test_labels_read(tmp_path):
         ('seed = 7\n[[label]]\nfinding = "x"\nverdict = "true"\n', "does not hold exactly finding, verdict and evidence"),
         ('seed = 7\n[[label]]\nfinding = "x"\nverdict = "true"\nevidence = " "\n', "no one-line evidence"),
         ('seed = 7\nsample = 3\n', "unknown key sample"),
+        ('seed = 7\n[note]\nwells = "x"\n', "note is not a table"),
         (GOOD + '\n[[label]]\nfinding = "qa wells nokit_edge_0: edge: edge 0"\nverdict = "false"\nevidence = "z"\n', "repeats the finding"),
     ],
-    ids=["garbled", "no-seed", "verdict", "no-evidence", "blank-evidence", "unknown-key", "repeated"],
+    ids=["garbled", "no-seed", "verdict", "no-evidence", "blank-evidence", "unknown-key", "note-key", "repeated"],
 )
 def test_bad_labels_file(tmp_path, text, message):
     with pytest.raises(InputError, match=message) as caught:
@@ -120,7 +122,7 @@ def test_missing_labels_file(tmp_path):
 
 
 def test_drawn_finding_without_a_label_fails(tmp_path):
-    _, labels = read_labels(labels_file(tmp_path, GOOD))
+    _, labels, _ = read_labels(labels_file(tmp_path, GOOD))
     drawn = draw(findings({("wells", "edge"): 3}), 7)
     with pytest.raises(InputError, match="1 drawn findings have no label, the first: qa wells nokit_edge_2") as caught:
         labelled(drawn, labels)
@@ -137,11 +139,12 @@ def test_precision_by_kind():
     print(counts)
     assert counts == {("wells", "edge"): (1, 2), ("grid", "pin-off-track"): (2, 3)}
 
-    section = "\n".join(precision_section({"library": "nokit"}, 7, pairs, "reports/qa-nokit.labels.toml"))
+    section = "\n".join(precision_section({"library": "nokit"}, 7, pairs, "reports/qa-nokit.labels.toml", {"wells edge": "read it"}))
     print(section)
     assert "| grid | pin-off-track | 3 | 2 | 67% |" in section
     assert "| wells | edge | 2 | 1 | 50% |" in section
     assert "| all | | 5 | 3 | 60% |" in section
+    assert "Note on wells edge: read it" in section
 
 
 def test_report_with_a_sample(tmp_path, capsys, monkeypatch):
@@ -168,3 +171,14 @@ def test_report_with_an_unlabelled_sample(tmp_path, capsys, monkeypatch):
     print(captured.err)
     assert code == 2
     assert "drawn findings have no label" in captured.err
+
+
+def test_geometry_shows_holes():
+    import klayout.db as kdb
+
+    from soundrows.qa.sample import describe
+
+    region = kdb.Region(kdb.Box(0, 1355, 3220, 2910)) - kdb.Region(kdb.Box(845, 2035, 1810, 2495))
+    text = describe(next(iter(region.each())), 0.001)
+    print(text)
+    assert "hole (0.845, 2.035)" in text

@@ -2,8 +2,7 @@
 
 from . import access
 from .findings import Finding
-
-SUPPLY_USES = ("POWER", "GROUND")
+from .lef import SUPPLY_USES, body_pin
 
 
 def off_grid(value, grid):
@@ -53,7 +52,7 @@ def run(template, cell):
 
     # an access point on each signal pin, as the LEF gives it to the router
     for pin in cell.macro.pins.values():
-        if pin.use.upper() in SUPPLY_USES:
+        if pin.use.upper() in SUPPLY_USES or body_pin(template, pin):
             continue
         layers = [layer for layer in template.pin_layers if layer in pin.shapes]
         if not layers:

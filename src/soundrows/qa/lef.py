@@ -7,6 +7,8 @@ from . import outline
 from .findings import Finding
 from .geometry import describe_box
 
+SUPPLY_USES = ("POWER", "GROUND")
+
 
 def run(template, cell):
     macro = cell.macro
@@ -44,6 +46,12 @@ def run(template, cell):
                 f"GDS label {label.text} on {label.layer} at ({label.x * dbu:g}, {label.y * dbu:g}) names no LEF pin",
             )
 
+    # body pins that the LEF gives as signal pins
+    for pin in macro.pins.values():
+        if body_pin(template, pin) and pin.use.upper() not in SUPPLY_USES:
+            layers = ", ".join(sorted(pin.shapes))
+            yield Finding("lef", cell.name, "pin-use", f"pin {pin.name} lies only on {layers} but its USE is {pin.use}")
+
     # body pins inside the wells the GDS draws
     for pin in macro.pins.values():
         for layer in template.drawn_wells:
@@ -57,9 +65,11 @@ def run(template, cell):
                     f"within {describe_box(outside.bbox(), dbu)}",
                 )
 
-    # OBS over every shape of the routing layers that no pin holds
+    # OBS over every shape of the routing layers that no pin holds, device bodies left out
     for layer in template.routing:
         drawn = cell.region(template.layer(layer))
+        for marker in template.bodies.get(layer, []):
+            drawn = drawn - cell.region(template.layer(marker))
         if drawn.is_empty():
             continue
         abstract = kdb.Region()
@@ -73,6 +83,11 @@ def run(template, cell):
                 f"{layer}: {bare.area() * dbu * dbu:.4f} um2 of drawn shapes under no pin or OBS, "
                 f"within {describe_box(bare.bbox(), dbu)}",
             )
+
+
+def body_pin(template, pin):
+    """Tell whether PIN lies only on the well layers, as a body pin does"""
+    return bool(pin.shapes) and all(layer in template.well_layers for layer in pin.shapes)
 
 
 class Connectivity:

@@ -39,6 +39,8 @@ def parser():
 
 def skipped(template, cell, check):
     """Return why CHECK does not judge CELL, or None"""
+    if check == "wells" and "WELLTAP" in (cell.macro.cell_class or "").split() and cell.name not in template.tap_cells:
+        return "a well-tap cell whose own bands the template does not state"
     if check in ("rails", "wells"):
         chosen = template.site_of(cell.macro.height, cell.macro.site)
         if chosen is None:

@@ -64,12 +64,17 @@ def read_labels(path):
         raise InputError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: {error}") from None
-    unknown = set(data) - {"seed", "label"}
+    unknown = set(data) - {"seed", "label", "note"}
     if unknown:
         raise InputError(f"{path}: unknown key {sorted(unknown)[0]}")
     seed = data.get("seed")
     if not isinstance(seed, int) or isinstance(seed, bool):
         raise InputError(f"{path}: seed is not a whole number ({seed!r})")
+    notes = data.get("note", {})
+    if not isinstance(notes, dict) or not all(
+        isinstance(key, str) and len(key.split()) == 2 and isinstance(text, str) and text.strip() for key, text in notes.items()
+    ):
+        raise InputError(f"{path}: note is not a table of \"check kind\" = text")
     labels = {}
     for index, entry in enumerate(data.get("label", []), start=1):
         if not isinstance(entry, dict) or set(entry) != {"finding", "verdict", "evidence"}:
@@ -81,7 +86,7 @@ def read_labels(path):
         if entry["finding"] in labels:
             raise InputError(f"{path}: label {index} repeats the finding {entry['finding']}")
         labels[entry["finding"]] = Label(entry["verdict"], entry["evidence"])
-    return seed, labels
+    return seed, labels, notes
 
 
 def labelled(drawn, labels):
@@ -112,8 +117,10 @@ def describe(polygon, dbu):
     if polygon.is_box():
         box = polygon.bbox()
         return f"box ({microns(box.left, dbu)}, {microns(box.bottom, dbu)}) to ({microns(box.right, dbu)}, {microns(box.top, dbu)})"
-    points = " ".join(f"({microns(point.x, dbu)}, {microns(point.y, dbu)})" for point in polygon.each_point_hull())
-    return f"polygon {points}"
+    text = "polygon " + " ".join(f"({microns(point.x, dbu)}, {microns(point.y, dbu)})" for point in polygon.each_point_hull())
+    for hole in range(polygon.holes()):
+        text += "; hole " + " ".join(f"({microns(point.x, dbu)}, {microns(point.y, dbu)})" for point in polygon.each_point_hole(hole))
+    return text
 
 
 def area_of_interest(finding, bounds, dbu):
@@ -223,7 +230,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         data = read_findings(arguments.findings)
-        seed, labels = read_labels(arguments.labels)
+        seed, labels, _ = read_labels(arguments.labels)
         template = load(arguments.template)
         drawn = draw(data["findings"], seed)
         cells = sorted({finding["cell"] for finding in drawn})

@@ -43,6 +43,7 @@ KINDS = {
     ("lef", "site"): "a macro with no SITE, or one the template does not know",
     ("lef", "pin-label"): "a pin with no label, or a label on no shape of its layer",
     ("lef", "pin-well"): "a body pin that reaches outside the drawn well of its layer",
+    ("lef", "pin-use"): "a pin on the well layers alone whose LEF USE is not POWER or GROUND",
     ("lef", "pin-shape"): "a LEF pin that differs from the GDS shapes connected to its label",
     ("lef", "label"): "a GDS label that names no LEF pin",
     ("lef", "obs"): "drawn routing-layer shapes under no pin or OBS",
@@ -125,7 +126,7 @@ def write(data, time, command, made_on, cores, sample=None):
     return "\n".join(lines) + "\n"
 
 
-def precision_section(data, seed, pairs, labels_path):
+def precision_section(data, seed, pairs, labels_path, notes=None):
     """Return the lines of the precision sample: the labelled findings and the share that holds, by kind"""
     library = data["library"]
     lines = [
@@ -149,6 +150,8 @@ def precision_section(data, seed, pairs, labels_path):
         lines.append(f"| {check} | {kind} | {total} | {true} | {true / total:.0%} |")
     true = sum(value for value, _ in counts.values())
     lines.append(f"| all | | {len(pairs)} | {true} | {true / len(pairs):.0%} |" if pairs else "| all | | 0 | 0 | |")
+    for key, text in sorted((notes or {}).items()):
+        lines += ["", f"Note on {key}: {text}"]
     lines += ["", "| finding | label | evidence |", "|---|---|---|"]
     for finding, label in pairs:
         text = f"{finding['check']} {finding['cell']}: {finding['kind']}: {finding['message']}".replace("|", "/")
@@ -167,8 +170,8 @@ def main(argv=None):
         data = read_findings(arguments.findings)
         sample = None
         if arguments.labels:
-            seed, labels = read_labels(arguments.labels)
-            sample = (seed, labelled(draw(data["findings"], seed), labels), arguments.labels)
+            seed, labels, notes = read_labels(arguments.labels)
+            sample = (seed, labelled(draw(data["findings"], seed), labels), arguments.labels, notes)
         text = write(data, read_time(arguments.time), arguments.command, commit(), len(os.sched_getaffinity(0)), sample)
     except InputError as error:
         print(f"qa summary: error: {error}", file=sys.stderr)

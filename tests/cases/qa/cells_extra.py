@@ -9,7 +9,7 @@ import rowcells
 from qarun import run_kit
 from rowcells import DBU, HEIGHT, LI_RAIL, OVERHANG, RAIL, SITE, WELL_EDGE, Cell, Pin, box, units, write_lef, write_template
 
-LAYERS = {**rowcells.LAYERS, "poly_res": (66, 13), "via2": (69, 44), "met3": (70, 20)}
+LAYERS = {**rowcells.LAYERS, "poly_res": (66, 13), "met1_short": (68, 15), "via2": (69, 44), "met3": (70, 20)}
 LABEL_LAYERS = {**rowcells.LABEL_LAYERS, "met3": (70, 5)}
 
 # template changes, each a list of (old, new) for write_template
@@ -28,6 +28,12 @@ MET1_PINS = [
 RESISTOR = [
     ("poly = [66, 20]\n", "poly = [66, 20]\npoly_res = [66, 13]\n"),
     ('device_bodies = { diff = ["poly"] }', 'device_bodies = { diff = ["poly"], poly = ["poly_res"] }'),
+]
+
+# a met1 short marker, a device body that cuts its met1
+MET1_SHORT = [
+    ("met1 = [68, 20]\n", "met1 = [68, 20]\nmet1_short = [68, 15]\n"),
+    ('device_bodies = { diff = ["poly"] }', 'device_bodies = { diff = ["poly"], met1 = ["met1_short"] }'),
 ]
 
 # met3 as a routing layer, without its label purpose
