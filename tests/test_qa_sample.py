@@ -4,10 +4,11 @@ import json
 import random
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from soundrows.qa.errors import InputError
-from soundrows.qa.sample import MORE, PER_KIND, Label, draw, labelled, line, precision, read_labels
+from soundrows.qa.sample import MORE, PER_KIND, Label, describe, draw, labelled, line, precision, read_labels
 from soundrows.qa.summary import main as summary
 from soundrows.qa.summary import precision_section
 
@@ -174,10 +175,6 @@ def test_report_with_an_unlabelled_sample(tmp_path, capsys, monkeypatch):
 
 
 def test_geometry_shows_holes():
-    import klayout.db as kdb
-
-    from soundrows.qa.sample import describe
-
     region = kdb.Region(kdb.Box(0, 1355, 3220, 2910)) - kdb.Region(kdb.Box(845, 2035, 1810, 2495))
     text = describe(next(iter(region.each())), 0.001)
     print(text)
