@@ -409,8 +409,9 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - medium
      - The template names the device bodies that cut a conductor in two: poly cuts the
        diffusion under it, and in the kit templates the poly resistor markers (66/13,
-       66/15) cut their poly, as in the kit's conb_1 tie cell. No net is followed through
-       a well.
+       66/15) cut their poly, as in the kit's conb_1 tie cell, and the short markers
+       (67/15 to 72/15) cut their metal, as in the probe cells. No net is followed
+       through a well.
      - ``tests/test_qa_lef.py``,
        ``tests/test_qa_kits.py::test_tie_outputs_stop_at_the_poly_resistor``,
        ``tests/test_qa_kits.py::test_sr16_has_no_finding``

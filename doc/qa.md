@@ -16,7 +16,7 @@ sound-rows qa TEMPLATE [--cells CELL ...] [--checks CHECK ...] [--output DIR]
 | 1 | at least one finding |
 | 2 | an input can't be read or a check can't run |
 
-Exit 2 comes with a message that names the file and the cause. A missing or garbled template, LEF or GDS, a path variable that is not set, a LEF layer that the template does not name, a LEF macro found in no GDS or in two, a LEF shape the kit does not read (a path, an iterated shape or a via), an unknown cell or check name, and a crash of the kit itself all give exit 2. The kit only reads its inputs.
+Exit 2 comes with a message that names the file and the cause. A missing or garbled template, LEF or GDS, a path variable that is not set, a LEF layer that the template does not name, a LEF macro found in no GDS or in two, a LEF shape the kit does not read (a path, an iterated shape or a via), an unknown cell or check name, a template key of the wrong kind (a cut that names fewer than two layers, a device body on a layer that no net follows, a well layer among the conducting layers, a pin layer without its `pins.access` table, a window that is not positive), and a crash of the kit itself all give exit 2. The kit only reads its inputs.
 
 A finding line has the form `qa CHECK CELL: KIND: text`, for example:
 
@@ -34,7 +34,7 @@ Some cells are listed in `findings.json` rather than judged:
 |---|---|
 | `not_in_lef` | GDS cells with no LEF macro, which are not checked |
 | `other_site` | macros on a site of the template other than the row's, checked against that site |
-| `not_checked_rails`, `not_checked_wells` | macros on another site for which the template states no rails or wells |
+| `not_checked_rails`, `not_checked_wells` | macros of a height for which the template states no rails or wells, and for wells the well-tap cells whose own bands it does not state |
 
 A macro with no boundary shape in the GDS is a lef finding, and the other checks take the cell at its LEF SIZE.
 
@@ -77,13 +77,13 @@ The wells check judges each nwell and implant band where the cell meets its neig
 | split | the band is not one connected piece from the left window to the right |
 | tap | a tap cell's tap diffusion differs from its stated p-tap and n-tap |
 
-Each finding names the window in which it was found. A band must be one piece from side to side, because a row tap reaches the cells beyond only through a continuous well, and a cell with its nwell cut over a strip wider than the nwell spacing is clean in DRC alone and at every junction. Notches and islands inside the cell beyond both windows are not reported, because DRC judges them. The rails and bands are taken from the site of the cell's height, as for the rails check.
+Each finding names the window in which it was found. A band must be one piece from side to side, because a row tap reaches the cells beyond only through a continuous well, and a cell with its nwell cut over a strip wider than the nwell spacing is clean in DRC alone and at every junction. Notches and islands inside the cell beyond both windows are not reported, because DRC judges them. The rails and bands are taken from the site of the cell's height, as for the rails check. A well-tap cell (LEF CLASS CORE WELLTAP) is judged by the bands that `[tap_cells]` states for it, and one that the template does not name is listed as not checked, because its implants follow its own tap columns rather than the row.
 
 ### Pins against the layout
 
-The lef check follows each pin from its labels. A label seeds a net, at any depth of the cell's hierarchy, and the net grows through the conducting layers and the cuts that the template names with networkx: li1 and the metals, poly, diffusion and tap, through licon, mcon and the vias. A device body cuts its conductor in two, so that a net never runs through a transistor or a resistor. A poly gate cuts the diffusion under it, and in the kit templates the poly resistor markers (66/13 and 66/15, as in the tie cell conb_1) cut their poly. No net is followed through a well. Labels below a child cell that is itself a LEF macro are left out, because they name that macro's nets (the kit's spare-cell macro is built of library cells).
+The lef check follows each pin from its labels. A label seeds a net, at any depth of the cell's hierarchy, and the net grows through the conducting layers and the cuts that the template names with networkx: li1 and the metals, poly, diffusion and tap, through licon, mcon and the vias. A device body cuts its conductor in two, so that a net never runs through a transistor or a resistor. A poly gate cuts the diffusion under it, and in the kit templates the poly resistor markers (66/13 and 66/15, as in the tie cell conb_1) cut their poly and the short markers of li1 and the metals (67/15 to 72/15, as in the probe cells) cut their metal. No net is followed through a well, and the drawn area of a device body needs no LEF pin or OBS over it. Labels below a child cell that is itself a LEF macro are left out, because they name that macro's nets (the kit's spare-cell macro is built of library cells).
 
-On every routing layer on which the LEF pin has shapes, the pin must equal the net's drawn shapes there. The net's shapes on other layers must lie under the OBS, as must every other drawn shape of the routing layers. A body pin on a well that the GDS draws (nwell) must lie inside the drawn well. Neither sr16 nor the kit libraries draw pwell, so a pwell pin needs only its label.
+On every routing layer on which the LEF pin has shapes, the pin must equal the net's drawn shapes there. The net's shapes on other layers must lie under the OBS, as must every other drawn shape of the routing layers. A body pin on a well that the GDS draws (nwell) must lie inside the drawn well. Neither sr16 nor the kit libraries draw pwell, so a pwell pin needs only its label. A pin that lies on the well layers alone is a body pin, whatever its USE, and the lef check reports one whose USE is not POWER or GROUND (pin-use).
 
 ## Templates
 
@@ -106,12 +106,38 @@ A template is a TOML file. `templates/sr16.toml` states the sr16 row (see [templ
 
 ## Results
 
-On sr16 every check reports no finding. The reports of the kit libraries are [reports/qa-sky130_fd_sc_hd.md](../reports/qa-sky130_fd_sc_hd.md) and [reports/qa-sky130_fd_sc_hdll.md](../reports/qa-sky130_fd_sc_hdll.md), which `make qa-kits` writes with the run's time and commit. The main kinds there are these:
+On sr16 every check reports no finding. The reports of the kit libraries are [reports/qa-sky130_fd_sc_hd.md](../reports/qa-sky130_fd_sc_hd.md) and [reports/qa-sky130_fd_sc_hdll.md](../reports/qa-sky130_fd_sc_hdll.md), which `make qa-kits` writes with the run's time and commit. Each ends with a precision sample: up to 3 findings of each check and kind and 10 more from the rest, drawn with the seed in `reports/qa-LIBRARY.labels.toml` and labelled true or false by reading the cell's LEF and GDS. A finding is true when the drawing shows what it says, read against the row as the library draws it. The labels file holds each label with one line of evidence, and a note for each kind whose findings need one. To label again after a change of the kit, run
 
-- The psdm band of many kit cells starts above the 1.355 um that sky130_fd_sc_hd__inv_1 draws, and in some it does not span the cell, because the kit draws its implants around each device.
-- Many kit li1 pins are too narrow or too short for a 0.17 um cut on a track, and some pins have no li1 shape at all (they are on met1).
-- Ten hd cells have no boundary shape, and the seven double-height level shifters draw a one-row boundary beside a two-row LEF SIZE. Three of them are on unithd although they are two rows high.
-- Four hdll muxes are two rows high on the one-row site unithd.
+```
+python -m soundrows.qa.sample templates/sky130_fd_sc_hd.toml build/qa/sky130_fd_sc_hd/findings.json reports/qa-sky130_fd_sc_hd.labels.toml
+```
+
+which prints every drawn finding with its label and the geometry of the cell where the finding points, and exits 1 while a drawn finding has no label. `tests/test_qa_kits.py` fails when the committed seed draws a finding that the labels file does not hold.
+
+The table gives the findings by kind of the run on commit 6217b16, before the checks judged the row as the libraries draw it, and of the run that the reports name (commit 6763356), both with `sound-rows qa` on the library's template.
+
+| check | kind | hd before | hd after | hdll before | hdll after |
+|---|---|---|---|---|---|
+| grid | gds-off-grid | 1 | 1 | 0 | 0 |
+| grid | pin-layer | 58 | 2 | 44 | 2 |
+| grid | pin-off-track | 146 | 160 | 4 | 10 |
+| site | height | 7 | 7 | 8 | 8 |
+| rails | short | 7 | 0 | 4 | 0 |
+| wells | edge | 130 | 115 | 97 | 71 |
+| wells | short | 43 | 16 | 21 | 16 |
+| wells | outside | 31 | 1 | 23 | 4 |
+| wells | split | 0 | 1 | 0 | 0 |
+| lef | no-boundary | 10 | 10 | 0 | 0 |
+| lef | size | 7 | 7 | 0 | 0 |
+| lef | pin-shape | 3 | 7 | 2 | 0 |
+| lef | pin-label | 2 | 0 | 2 | 0 |
+| lef | obs | 2 | 0 | 2 | 0 |
+| lef | pin-use | 0 | 0 | 0 | 1 |
+| all | | 447 | 327 | 207 | 112 |
+
+The sample holds 34 true findings of 36 on hd and 26 of 28 on hdll. Every kind reaches 9 in 10 but one. The pin-layer findings of both libraries are the probe cells probe_p_8 and probec_p_8, whose output X lies on the upper metals on purpose, so all four are labelled false. The template allows signal pins on li1 and met1, as both libraries draw every other cell, and the findings stay in the reports with that note. Most true wells findings matter little, because the kit libraries draw their implants around the devices and a step in an implant edge between two cells breaks no implant rule. The grid check finds more pins without an access point than before, because a pin now needs a crossing of two tracks that holds its contact (sky130_fd_sc_hd__o211a_4 A1 passed the old test of each direction alone).
+
+A first labelling of the sample found 24 of 42 hd findings and 25 of 33 hdll findings true, and its false findings showed three more things the checks misread. The probe cells mark metal resistors with short markers (72/15), which the lef check followed as wire and counted as bare metal, so the metal short layers are now device bodies whose area no LEF pin or OBS needs to cover. Six of hd's two-row level shifters are well-tap cells (LEF CLASS CORE WELLTAP) with tap columns of their own, so a well-tap cell whose own bands the template does not state is listed as not checked by the wells check. hdll's clkbuf_1 gives its VPB body pin no USE, which the grid check read as a signal pin on no pin layer, so a pin that lies on the well layers alone is a body pin and its missing USE is a lef finding (pin-use).
 
 `make test` runs the kit on sr16 and on both kit libraries in its other-cells stage. The sr16 run must report nothing, and the kit libraries' runs must end with exit 0 or 1.
 
