@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -77,6 +78,8 @@ def lef_sizes(path):
             macros[name]["height"] = float(words[3])
         elif name and words[:1] == ["SITE"]:
             macros[name]["site"] = words[1]
+        elif name and words[:1] == ["CLASS"]:
+            macros[name]["class"] = " ".join(words[1:]).rstrip(" ;")
     return macros
 
 
@@ -124,12 +127,21 @@ def test_sr16_has_no_finding(tmp_path, entry):
 @pytest.mark.parametrize("library", KITS)
 def test_every_kit_cell_checked(kit_runs, probes, library):
     cells = KITS[library]["cells"]
-    assert len(probes[library]["macros"]) == cells
+    macros = probes[library]["macros"]
+    assert len(macros) == cells
+
+    # Well-tap cells other than the template's own taps are listed for wells, and only they
+    stated = tomllib.loads((ROOT / "templates" / f"{library}.toml").read_text())["tap_cells"]
+    taps = sorted(name for name, macro in macros.items() if macro.get("class") == "CORE WELLTAP" and name not in stated)
+    print(f"{library}: well-tap cells without stated bands: {taps}")
     for check in CHECKS:
         counts = kit_runs[library]["checks"][check]
         print(f"{library} {check}: {counts}")
-        assert counts["cells"] == cells
-        assert counts["not_checked"] == 0
+        unchecked = len(taps) if check == "wells" else 0
+        assert counts["cells"] == cells - unchecked
+        assert counts["not_checked"] == unchecked
+    listed = sorted(item["cell"] for item in kit_runs[library]["listed"].get("not_checked_wells", []))
+    assert listed == taps
 
 
 @pytest.mark.parametrize("library", KITS)
