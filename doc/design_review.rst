@@ -365,7 +365,9 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        1.27 um wide (nwell.2a, the widest well or implant rule of the kit's deck that
        reaches across a junction). Notches and islands beyond both windows are left to
        DRC. ``doc/qa.md`` names the rules and the width.
-     - ``tests/test_qa_wells.py``,
+     - ``tests/test_qa_wells.py::test_notch_beyond_both_windows_is_clean``,
+       ``tests/test_qa_wells.py::test_notch_at_the_window_edge``,
+       ``tests/test_qa_wells.py::test_psdm_worst_notch_in_one_window``,
        ``tests/test_qa_kits.py::test_notch_inside_a_cell_is_not_a_band_edge``, the
        precision sample in ``reports/qa-sky130_fd_sc_hd.md`` from ``make qa-kits``
    * - DR-29
@@ -422,8 +424,12 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        side only, up to twice the tap distance.
      - high
      - Each band must be one connected piece from the left window to the right, and a
-       band that is not is a wells finding of its own kind.
-     - ``tests/test_qa_wells.py``
+       band that is not is a wells finding of its own kind (split). On sky130_fd_sc_hd it
+       finds lpflow_lsbuf_lh_isowell_4, whose left nwell piece holds no tap.
+     - ``tests/test_qa_wells.py::test_band_cut_in_two``,
+       ``tests/test_qa_wells.py::test_band_cut_along_a_step``,
+       ``tests/test_qa_wells.py::test_notch_that_leaves_the_band_connected``, the precision
+       sample in ``reports/qa-sky130_fd_sc_hd.md``
    * - DR-36
      - lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4 and
        lpflow_lsbuf_lh_isowell_tap_4 of sky130_fd_sc_hd are 5.44 um high on the one-row
