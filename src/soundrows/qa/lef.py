@@ -94,8 +94,8 @@ class Connectivity:
     """Nets of the routing and conducting layers, joined through the cut layers
 
     A device body cuts its conductor in two: a gate the diffusion under it, so
-    that a transistor's source and drain stay apart, and a resistor marker its
-    poly. No net is followed through a well.
+    that a transistor's source and drain stay apart, and a resistor or short
+    marker its poly or metal. No net is followed through a well.
     """
 
     def __init__(self, template, cell):
