@@ -120,7 +120,7 @@ block: $(call view_files,$(CELLS)) $(LIBS)
 
 # QA kit on sr16, where every finding must be zero
 QA := PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/sound-rows qa
-QA_KITS := sky130_fd_sc_hd sky130_fd_sc_hdll
+QA_KITS := sky130_fd_sc_hd sky130_fd_sc_hdll sg13g2_stdcell
 
 qa: venv $(call view_files,$(CELLS))
 	$(QA) templates/sr16.toml

@@ -189,10 +189,10 @@ def sites_template(folder, order):
     """Write a template with two double-height sites, in ORDER, and load it"""
     sites = ""
     for name in order:
-        sites += f'[sites.{name}]\nwidth = 0.46\nheight = 10.88\nclass = "CORE"\nsymmetry = "Y"\n\n'
+        sites += f'[sites.{name}]\nwidth = 0.46\nheight = 10.88\n\n'
     write_gds([logic_cell()], folder / "cells.gds")
     write_lef([logic_cell()], folder / "cells.lef")
-    return load(write_template(folder, replace=[("# row and cell boundary\n", sites + "# row and cell boundary\n")]))
+    return load(write_template(folder, replace=[(extra.ROW, sites + extra.ROW)]))
 
 
 @pytest.mark.parametrize("order", [("qa_double", "qa_double_iso"), ("qa_double_iso", "qa_double")], ids=["stated-first", "stated-second"])

@@ -197,14 +197,14 @@ def test_missing_template(tmp_path, capsys):
 def test_garbled_template(tmp_path, capsys):
     write_library(tmp_path, [logic_cell()])
     template = write_template(tmp_path, replace=[("grid = 0.005", "grid = 0.005 0.010")])
-    refused(qa(capsys, template), template, "Expected newline or end of document after a statement (at line 6, column 14)")
+    refused(qa(capsys, template), template, "Expected newline or end of document after a statement (at line 4, column 14)")
 
 
 @pytest.mark.parametrize(
     "old, new, key",
     [
         ('routing = ["li1", "met1", "met2"]', "routing = 5", "lef.routing"),
-        ('cuts = { licon = ["poly", "diff", "tap", "li1"], mcon = ["li1", "met1"], via = ["met1", "met2"] }', "cuts = 5", "lef.cuts"),
+        ("[cuts]\n", "cuts = 5\n[nokit]\n", "cuts"),
         ("grid = 0.005", "grid = 0", "grid"),
     ],
     ids=["routing", "cuts", "grid"],
@@ -217,7 +217,7 @@ def test_template_value_of_the_wrong_kind(tmp_path, capsys, old, new, key):
 
 # template keys of the pin layers, device bodies, wells and sites
 
-CUTS = 'cuts = { licon = ["poly", "diff", "tap", "li1"], mcon = ["li1", "met1"], via = ["met1", "met2"] }'
+CUTS = 'licon = { joins = ["poly", "diff", "tap", "li1"] }\nmcon = { joins = ["li1", "met1"], size = 0.17 }\n'
 BODIES = 'device_bodies = { diff = ["poly"] }'
 WINDOW = "[wells]\nwindow = 1.27\n"
 MINIMUM = "min_access_points = 2"
@@ -228,14 +228,14 @@ MINIMUM = "min_access_points = 2"
     [
         ([('layers = ["li1"]', 'layers = ["li1", "met1"]')], ["pins.access.met1", "met1"]),
         (extra.MET1_PINS[1:], ["pins.access.met1 is not a layer of pins.layers"]),
-        ([(CUTS, CUTS.replace('mcon = ["li1", "met1"]', 'mcon = ["li1"]'))], ["lef.cuts.mcon does not name two or more layers"]),
-        ([(CUTS, CUTS.replace('["poly", "diff", "tap", "li1"]', '["li1", "li1"]'))], ["lef.cuts.licon does not name two or more layers"]),
+        ([(CUTS, CUTS.replace('["li1", "met1"]', '["li1"]'))], ["cuts.mcon.joins does not name two or more layers"]),
+        ([(CUTS, CUTS.replace('["poly", "diff", "tap", "li1"]', '["li1", "li1"]'))], ["cuts.licon.joins does not name two or more layers"]),
         ([(BODIES, 'device_bodies = ["poly"]')], ["lef.device_bodies is not a table"]),
         ([(BODIES, "device_bodies = []")], ["lef.device_bodies is not a table"]),
         ([(BODIES, "device_bodies = 0")], ["lef.device_bodies is not a table"]),
         ([(BODIES, 'device_bodies = { diff = "poly" }')], ["lef.device_bodies.diff is not a list of names"]),
         ([(BODIES, 'device_bodies = { nwell = ["poly"] }')], ["lef.device_bodies.nwell", "lef.routing or lef.conductors"]),
-        ([(CUTS, "cuts = []")], ["lef.cuts is not a table"]),
+        ([(CUTS, 'licon = ["poly", "diff", "tap", "li1"]\nmcon = { joins = ["li1", "met1"], size = 0.17 }\n')], ["cuts.licon is not a table with joins"]),
         ([('conductors = ["poly", "diff", "tap"]', 'conductors = ["poly", "diff", "tap", "nwell"]')], ["lef.routing or lef.conductors names the well nwell"]),
         ([(WINDOW, "")], ["no wells.window"]),
         ([(WINDOW, "[wells]\nwindow = 0\n")], ["wells.window must be positive (0)"]),
@@ -305,8 +305,8 @@ def test_cell_on_a_site_with_no_rails(tmp_path, capsys):
     cell.size = (cell.width, 10.88)
     cell.shapes["boundary"] = ("boundary", box(0, 0, cell.width, 10.88))
     write_library(tmp_path, [cell])
-    site = '[sites.qa_tall]\nwidth = 0.46\nheight = 10.88\nclass = "CORE"\nsymmetry = "Y"\n\n'
-    template = write_template(tmp_path, replace=[("# row and cell boundary\n", site + "# row and cell boundary\n")])
+    site = "[sites.qa_tall]\nwidth = 0.46\nheight = 10.88\n\n"
+    template = write_template(tmp_path, replace=[(extra.ROW, site + extra.ROW)])
     run = qa(capsys, template)
     assert run.code == 0
     report = json.loads(run.report.read_text())

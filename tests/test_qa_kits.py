@@ -24,15 +24,24 @@ KITS = {
         "gds": PDK / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
         "cells": 437,
         "not_in_lef": 9,
+        "boundary": (236, 0),
     },
     "sky130_fd_sc_hdll": {
         "lef": PDK / "sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef",
         "gds": PDK / "sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds",
         "cells": 332,
         "not_in_lef": 2,
+        "boundary": (236, 0),
+    },
+    "sg13g2_stdcell": {
+        "lef": PDK / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+        "gds": PDK / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+        "cells": 84,
+        "not_in_lef": 0,
+        "boundary": (189, 4),
     },
 }
-BOUNDARY = (236, 0)
+SKY130 = ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"]
 ROW = 2.72
 TAPS = {"sky130_fd_sc_hd": "sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hdll": "sky130_fd_sc_hdll__tapvpwrvgnd_1"}
 
@@ -91,7 +100,7 @@ def probes():
         macros = lef_sizes(paths["lef"])
         layout = kdb.Layout()
         layout.read(str(paths["gds"]))
-        index = layout.find_layer(*BOUNDARY)
+        index = layout.find_layer(*paths["boundary"])
         unbounded = []
         for name in macros:
             cell = layout.cell(name)
@@ -131,7 +140,7 @@ def test_every_kit_cell_checked(kit_runs, probes, library):
     assert len(macros) == cells
 
     # Well-tap cells other than the template's own taps are listed for wells, and only they
-    stated = tomllib.loads((ROOT / "templates" / f"{library}.toml").read_text())["tap_cells"]
+    stated = tomllib.loads((ROOT / "templates" / f"{library}.toml").read_text()).get("tap_cells", {})
     taps = sorted(name for name, macro in macros.items() if macro.get("class") == "CORE WELLTAP" and name not in stated)
     print(f"{library}: well-tap cells without stated bands: {taps}")
     for check in CHECKS:
@@ -146,7 +155,7 @@ def test_every_kit_cell_checked(kit_runs, probes, library):
 
 @pytest.mark.parametrize("library", KITS)
 def test_kit_cells_not_in_lef(kit_runs, probes, library):
-    listed = sorted(item["cell"] for item in kit_runs[library]["listed"]["not_in_lef"])
+    listed = sorted(item["cell"] for item in kit_runs[library]["listed"].get("not_in_lef", []))
     print(f"{library} not in LEF: {listed}")
     assert len(listed) == KITS[library]["not_in_lef"]
     assert listed == probes[library]["not_in_lef"]
@@ -188,7 +197,7 @@ def test_hdll_double_height_muxes(kit_runs, probes):
     assert reported == double
 
 
-@pytest.mark.parametrize("library", ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
+@pytest.mark.parametrize("library", SKY130)
 def test_kit_tap_judged_by_its_own_bands(kit_runs, library):
     tap = TAPS[library]
     wells = [f["message"] for f in kit_runs[library]["findings"] if f["cell"] == tap and f["check"] == "wells"]
@@ -214,7 +223,7 @@ def test_met1_pin_drawn_on_purpose(kit_runs):
     assert not [message for message in grid if "RESET_B" in message]
 
 
-@pytest.mark.parametrize("library", KITS)
+@pytest.mark.parametrize("library", SKY130)
 def test_probe_labels_on_met3_and_met5_purposes(kit_runs, library):
     for cell in (f"{library}__probe_p_8", f"{library}__probec_p_8"):
         lef = findings_of(kit_runs[library], cell, "lef")
@@ -242,7 +251,7 @@ def test_pin_joined_through_poly(kit_runs):
     assert lef == []
 
 
-@pytest.mark.parametrize("library", KITS)
+@pytest.mark.parametrize("library", SKY130)
 def test_tie_outputs_stop_at_the_poly_resistor(kit_runs, library):
     lef = findings_of(kit_runs[library], f"{library}__conb_1", "lef")
     print(f"conb_1 lef findings: {lef}")

@@ -35,7 +35,7 @@ def test_size_against_boundary(tmp_path, capsys, extra, wide):
 def test_no_boundary_taken_at_lef_size(tmp_path, capsys):
     cell = logic_cell()
     del cell.shapes["boundary"]
-    run = qa(capsys, tmp_path, [cell])
+    run = qa(capsys, tmp_path, [cell, tap_cell()])
     judged(run, "no-boundary", "no boundary on boundary in the GDS; the cell is taken at its LEF SIZE 1.38 by 5.44")
     assert run.kinds() == ["no-boundary"]
 
@@ -196,7 +196,7 @@ def resistor_between_pins(marker_top=2.5):
 )
 def test_resistor_marker_cuts_its_poly(tmp_path, capsys, marker_top, stated, joined):
     cell = resistor_between_pins(marker_top)
-    replace = extra.RESISTOR if stated else extra.RESISTOR[:1]
+    replace = extra.RESISTOR if stated else []
     run = extra.qa(capsys, tmp_path, [cell], "lef", replace=replace)
     if joined:
         judged(run, "pin-shape", "pin A on li1 differs from the GDS shapes of its net: 0.0000 um2 in LEF only, 0.1156 um2 in GDS only")

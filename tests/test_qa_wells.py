@@ -337,9 +337,9 @@ def test_tap_diffusion_moved(tmp_path, capsys):
 # a check that can't run
 
 def test_site_without_bands_stops_the_check(tmp_path):
-    print("wells run on a cell whose site states no nwell")
+    print("wells run on a cell whose site states no well")
     template = load(write_library(tmp_path, [logic_cell()]))
     cell = read_library(template, []).cells["qa_inv_2"]
-    outline.row_site(template, cell).nwell = None
-    with pytest.raises(InputError, match="states no nwell and implant bands"):
+    outline.row_site(template, cell).well = None
+    with pytest.raises(InputError, match="states no well and implant bands"):
         list(wells.run(template, cell))

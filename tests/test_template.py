@@ -48,7 +48,6 @@ def test_row_height(template, site_lef, tcl):
     site = template.get("row.site")
     check(
         "row height",
-        (template, "row.height"),
         (template, f"sites.{site}.height"),
         (site_lef, f"{site}.height"),
         (tcl, "height"),
@@ -58,7 +57,7 @@ def test_row_height(template, site_lef, tcl):
 def test_row_holds_whole_met1_tracks(template):
     offset, pitch = template.numbers("tracks.met1.Y", 2)
     count = template.number("row.tracks")
-    check("row height", (template, "row.height"), (f"{count:g} met1 Y tracks", count * pitch))
+    check("row height", (template, "sites.sr16_site.height"), (f"{count:g} met1 Y tracks", count * pitch))
 
     # Check the first track is half a pitch up, so an FS row keeps its tracks on the same lines
     check("first met1 Y track", ("met1 Y offset", offset), ("half a met1 Y pitch", pitch / 2))
@@ -67,10 +66,6 @@ def test_row_holds_whole_met1_tracks(template):
 def test_site(template, site_lef, tcl):
     site = template.get("row.site")
     check("site width", (template, f"sites.{site}.width"), (site_lef, f"{site}.width"), (tcl, "site"))
-    for key in ("class", "symmetry"):
-        ours, theirs = template.get(f"sites.{site}.{key}"), site_lef.get(f"{site}.{key}")
-        print(f"site {key}: {ours} in {template.path.name}, {theirs} in {site_lef.path.name}")
-        assert ours == theirs
 
 
 # rails
@@ -78,14 +73,13 @@ def test_site(template, site_lef, tcl):
 def test_rails(template, tcl):
     check("rail width", (template, "rails.width"), (tcl, "rail_width"))
     check("li1 under-rail width", (template, "rails.under.width"), (tcl, "li_rail_width"))
-    check("mcon size", (template, "rails.cut.size"), (tcl, "mcon_size"))
+    check("mcon size", (template, "cuts.mcon.size"), (tcl, "mcon_size"))
     check("VGND rail centre", (template, "rails.centre.VGND"), ("cell bottom", 0.0))
-    check("VPWR rail centre", (template, "rails.centre.VPWR"), (template, "row.height"), (tcl, "height"))
+    check("VPWR rail centre", (template, "rails.centre.VPWR"), (template, "sites.sr16_site.height"), (tcl, "height"))
 
     site = tcl.number("site")
     check(
-        "mcon offset and pitch",
-        ("sr16.toml rails.cut", (template.number("rails.cut.offset"), template.number("rails.cut.pitch"))),
+        "rail mcon offset and pitch",
         (template, "tracks.li1.X"),
         ("template.tcl site centre and site", (site / 2, site)),
     )
@@ -94,10 +88,11 @@ def test_rails(template, tcl):
 # tracks
 
 def test_tracks_file(template, tracks):
+    # The template states only the track sets that its checks read
     ours = {(layer, d) for layer, pair in template.get("tracks").items() for d in pair}
     theirs = {(layer, d) for layer, pair in tracks.data.items() for d in pair}
     print(f"track sets: {len(ours)} in {template.path.name}, {len(theirs)} in {tracks.path.name}")
-    assert ours == theirs
+    assert ours and ours <= theirs
 
     for layer, direction in sorted(ours):
         check(f"{layer} {direction} tracks", (template, f"tracks.{layer}.{direction}"), (tracks, f"{layer}.{direction}"))
@@ -117,16 +112,16 @@ def test_cell_tracks(template, tcl):
 # wells and implants
 
 def test_nwell(template, tcl):
-    check("nwell bottom", (template, "nwell.bottom"), (tcl, "nwell_bottom"))
-    check("nwell overhang", (template, "nwell.overhang"), (tcl, "nwell_overhang"))
+    check("nwell bottom", (template, "well.bottom"), (tcl, "nwell_bottom"))
+    check("nwell overhang", (template, "well.overhang"), (tcl, "nwell_overhang"))
     check(
         "nwell top",
-        (template, "nwell.top"),
+        (template, "well.top"),
         ("template.tcl height + nwell_overhang", tcl.number("height") + tcl.number("nwell_overhang")),
     )
 
     narrowest = tcl.number("site") + 2 * tcl.number("nwell_overhang")
-    minimum = template.number("nwell.min_width")
+    minimum = template.number("well.min_width")
     print(f"one-site nwell width {narrowest:g}, minimum {minimum:g}")
     assert narrowest >= minimum - 1e-6
 
@@ -134,14 +129,13 @@ def test_nwell(template, tcl):
 def test_implants(template, tcl):
     height = tcl.number("height")
     overhang = tcl.number("implant_overhang")
-    check("implant overhang", (template, "implants.overhang"), (tcl, "implant_overhang"))
     check("nsdm band", (template, "implants.nsdm"), ("template.tcl", (-overhang, tcl.number("nsdm_top"))))
     check("psdm band", (template, "implants.psdm"), ("template.tcl", (tcl.number("psdm_bottom"), height + overhang)))
 
     # Meet at the nwell edge, so no gap or overlap opens between the bands
     nsdm_top = template.numbers("implants.nsdm", 2)[1]
     psdm_bottom = template.numbers("implants.psdm", 2)[0]
-    check("implant split", ("nsdm top", nsdm_top), ("psdm bottom", psdm_bottom), (template, "nwell.bottom"))
+    check("implant split", ("nsdm top", nsdm_top), ("psdm bottom", psdm_bottom), (template, "well.bottom"))
 
 
 def test_tap_bands(template, tcl):
@@ -154,7 +148,7 @@ def test_tap_bands(template, tcl):
     check(f"{TAP} n-tap y", (template, f"{cell}.ntap.y"), (tcl, "tap_ntap"))
 
     # Cover each tap with the implant of its own well
-    nwell_bottom = template.number("nwell.bottom")
+    nwell_bottom = template.number("well.bottom")
     ptap = template.numbers(f"{cell}.ptap.y", 2)
     ntap = template.numbers(f"{cell}.ntap.y", 2)
     psdm = template.numbers(f"{cell}.psdm", 4)[:2]
@@ -176,22 +170,22 @@ def test_on_grid(template):
 def test_named_layers_exist(template):
     layers = template.get("layers")
     names = [
-        template.get("row.boundary"),
+        template.get("roles.boundary"),
+        template.get("roles.well"),
+        template.get("roles.tap"),
+        *template.get("roles.implants"),
         template.get("rails.layer"),
         template.get("rails.under.layer"),
-        template.get("rails.cut.layer"),
         *template.get("pins.layers"),
         *[template.get(f"pins.access.{layer}.cut") for layer in template.get("pins.layers")],
-        *template.get("pin_layers"),
         *template.get("label_layers"),
     ]
     print(f"named layers: {' '.join(sorted(set(names)))}")
     assert all(name in layers for name in names)
 
-    # Give pins and labels the drawn layer number with their own purpose
-    for table in ("pin_layers", "label_layers"):
-        for name, pair in template.get(table).items():
-            assert pair[0] == layers[name][0]
+    # Give labels the drawn layer number with their own purpose
+    for name, pair in template.get("label_layers").items():
+        assert pair[0] == layers[name][0]
 
 
 # bad inputs
@@ -218,7 +212,7 @@ def test_template_tcl_without_nwell():
 def test_one_grid_step_off(template):
     tall = read_site_lef(CASES / "tall_site.lef")
     with pytest.raises(ValueError, match="5.44 but tall_site.lef sr16_site.height gives 5.445") as caught:
-        agree("row height", (template, "row.height"), (tall, "sr16_site.height"))
+        agree("row height", (template, "sites.sr16_site.height"), (tall, "sr16_site.height"))
     print(f"refused: {caught.value}")
 
 

@@ -278,6 +278,23 @@ def read_gds(path):
     return layout
 
 
+def drawn(layout, number):
+    """Tell whether any cell of LAYOUT holds a shape on the GDS layer NUMBER"""
+    index = layout.find_layer(*number)
+    return index is not None and any(not cell.shapes(index).is_empty() for cell in layout.each_cell())
+
+
+def drawn_roles(template, layouts):
+    """Stop on a role whose layer no cell of the GDS files draws, which is a wrong name or number"""
+    for key, layer in template.role_layers():
+        number = template.layer(layer)
+        if not any(drawn(layout, number) for _, layout in layouts):
+            files = ", ".join(str(path) for path, _ in layouts)
+            raise InputError(
+                f"{template.path}: {key} names {layer} ({number[0]}/{number[1]}), which no cell of the GDS draws ({files})"
+            )
+
+
 def read_library(template, names=None):
     """Read the template's LEF and GDS files and pair each macro with its GDS cell"""
     macros = {}
@@ -325,5 +342,6 @@ def read_library(template, names=None):
         path, layout, cell = where[name][0]
         cells[name] = Cell(macro, path, layout, cell, macro_names=frozenset(macros))
 
+    drawn_roles(template, layouts)
     not_in_lef = sorted(name for name in where if name not in macros)
     return Library(macros, cells, not_in_lef, sites)

@@ -45,7 +45,7 @@ def skipped(template, cell, check):
         chosen = template.site_of(cell.macro.height, cell.macro.site)
         if chosen is None:
             return f"no site of the template is {cell.macro.height:g} high"
-        missing = chosen.rails is None if check == "rails" else chosen.nwell is None or chosen.implants is None
+        missing = chosen.rails is None if check == "rails" else chosen.well is None or chosen.implants is None
         if missing:
             return f"site {chosen.name} has no {check} in the template"
     return None

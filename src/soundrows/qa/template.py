@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from soundrows.template import flatten, read_template
+from soundrows.template import Values, flatten, read_template
 
 from .errors import InputError
 
@@ -20,7 +20,7 @@ class Site:
     height: float
     rails: dict | None = None
     under: dict | None = None
-    nwell: list | None = None
+    well: list | None = None
     implants: dict | None = None
 
     def under_rail(self, supply, position):
@@ -57,18 +57,18 @@ class Template:
     gds_files: list
     layers: dict
     label_layers: dict
+    roles: dict
     routing: list
     cuts: dict
     well_layers: list
     drawn_wells: list
     sites: dict
     row_site: str
-    boundary: str
     rail_layers: list
     pin_access: dict
     min_access_points: int
     tracks: dict
-    nwell_overhang: float
+    well_overhang: float
     window: float
     conductors: list = field(default_factory=list)
     bodies: dict = field(default_factory=dict)
@@ -78,10 +78,36 @@ class Template:
     def pin_layers(self):
         return list(self.pin_access)
 
+    @property
+    def boundary(self):
+        return self.roles["boundary"]
+
+    @property
+    def well(self):
+        return self.roles["well"]
+
+    @property
+    def tap(self):
+        return self.roles.get("tap")
+
+    @property
+    def implants(self):
+        return self.roles["implants"]
+
     def layer(self, name):
         if name not in self.layers:
             raise InputError(f"{self.path}: layer {name} is not in [layers]")
         return self.layers[name]
+
+    def role_layers(self):
+        """Return each role's key and the layers it names, as (key, layer) pairs"""
+        pairs = []
+        for role, named in self.roles.items():
+            if isinstance(named, list):
+                pairs += [(f"roles.{role}", layer) for layer in named]
+            else:
+                pairs.append((f"roles.{role}", named))
+        return pairs
 
     def site_of(self, cell_height, named):
         """Return the site whose rails and bands a cell of CELL_HEIGHT um follows
@@ -96,6 +122,39 @@ class Template:
                 if site.name == wanted:
                     return site
         return fits[0] if fits else None
+
+
+class Keys(Values):
+    """Template values that remember which keys were read
+
+    A key counts as read when a reader asked for it by its whole dotted name.
+    Tables only hold keys, so every value that is not a table has to be asked
+    for, and one that no reader asks for is refused with its name.
+    """
+
+    def __init__(self, values):
+        super().__init__(values.path, values.data)
+        self.read = set()
+
+    def get(self, key):
+        value = super().get(key)
+        self.read.add(key)
+        return value
+
+    def unread(self):
+        """Return the dotted keys of the values that no reader asked for, in file order"""
+        found = []
+
+        def walk(table, prefix):
+            for name, value in table.items():
+                key = f"{prefix}{name}"
+                if isinstance(value, dict) and value:
+                    walk(value, f"{key}.")
+                elif key not in self.read:
+                    found.append(key)
+
+        walk(self.data, "")
+        return found
 
 
 def pairs(values, key):
@@ -116,8 +175,8 @@ def centres(values, key):
     if not isinstance(table, dict) or not table:
         raise InputError(f"{values.path}: {key} is not a table of supplies")
     result = {}
-    for supply, value in table.items():
-        numbers = flatten(value)
+    for supply in table:
+        numbers = flatten(values.get(f"{key}.{supply}"))
         if not numbers:
             raise InputError(f"{values.path}: {key}.{supply} is not a number or list of numbers")
         result[supply] = list(numbers)
@@ -160,7 +219,8 @@ def layer_table(values, key):
     if not isinstance(table, dict):
         raise InputError(f"{values.path}: {key} is not a table")
     result = {}
-    for name, pair in table.items():
+    for name in table:
+        pair = values.get(f"{key}.{name}")
         if (
             not isinstance(pair, list)
             or len(pair) != 2
@@ -195,7 +255,7 @@ def optional(values, key):
         return None
 
 
-def read_site(values, name):
+def read_site(values, name, implants):
     key = f"sites.{name}"
     site = Site(name, values.number(f"{key}.width"), values.number(f"{key}.height"))
     if optional(values, f"{key}.rails") is not None:
@@ -206,27 +266,82 @@ def read_site(values, name):
                 stated = site.rails.get(supply, [])
                 if not all(any(abs(y - s) < 1e-9 for s in stated) for y in positions):
                     raise InputError(f"{values.path}: {key}.rails.under.{supply} names a rail that {key}.rails.centre does not")
-    if optional(values, f"{key}.nwell") is not None:
-        site.nwell = pairs(values, f"{key}.nwell.bands")
+    if optional(values, f"{key}.well") is not None:
+        site.well = pairs(values, f"{key}.well.bands")
     if optional(values, f"{key}.implants") is not None:
-        site.implants = {layer: pairs(values, f"{key}.implants.{layer}") for layer in values.get(f"{key}.implants")}
+        site.implants = implant_bands(values, f"{key}.implants", implants)
     if site.width <= 0 or site.height <= 0:
         raise InputError(f"{values.path}: site {name} has no area")
     return site
 
 
+def implant_bands(values, key, implants, others=()):
+    """Read the y pairs of each implant layer of roles.implants from the table KEY, which may hold OTHERS too"""
+    table = values.get(key)
+    if not isinstance(table, dict):
+        raise InputError(f"{values.path}: {key} is not a table of implant layers")
+    for layer in table:
+        if layer not in implants and layer not in others:
+            raise InputError(f"{values.path}: {key}.{layer} is not a layer of roles.implants")
+    for layer in implants:
+        if layer not in table:
+            raise InputError(f"{values.path}: {key} states no bands for {layer} of roles.implants")
+    return {layer: pairs(values, f"{key}.{layer}") for layer in implants}
+
+
 def load(path):
-    """Read a QA template, with every number and layer it names"""
+    """Read a QA template, with every number and layer it names, and refuse a key that no check reads"""
     path = Path(path)
     try:
-        values = read_template(path)
-        return build(values, path)
+        values = Keys(read_template(path))
+        template = build(values, path)
     except InputError:
         raise
     except ValueError as error:
         raise InputError(str(error)) from None
     except (TypeError, AttributeError, KeyError, IndexError) as error:
         raise InputError(f"{path}: malformed template ({type(error).__name__}: {error})") from None
+    unread = values.unread()
+    if unread:
+        raise InputError(f"{path}: {unread[0]} is not a key that any check reads")
+    return template
+
+
+def read_roles(values, path, tap_cells):
+    """Read [roles]: the layer each part of the row is drawn on
+
+    The tap layer is asked for only where the template states tap cells,
+    because only their check looks at it.
+    """
+    roles = {
+        "boundary": words(values, "roles.boundary", single=True)[0],
+        "well": words(values, "roles.well", single=True)[0],
+        "implants": words(values, "roles.implants", single=True),
+    }
+    if tap_cells:
+        roles["tap"] = words(values, "roles.tap", single=True)[0]
+    if len(set(roles["implants"])) != len(roles["implants"]):
+        raise InputError(f"{path}: roles.implants names a layer twice")
+    return roles
+
+
+def read_cuts(values, path):
+    """Read [cuts]: the layers each cut joins, and the size of the cuts a router lands on a pin"""
+    table = optional(values, "cuts")
+    table = {} if table is None else table
+    if not isinstance(table, dict):
+        raise InputError(f"{path}: cuts is not a table of cut layers")
+    cuts, sizes = {}, {}
+    for cut in table:
+        if not isinstance(table[cut], dict):
+            raise InputError(f"{path}: cuts.{cut} is not a table with joins")
+        between = words(values, f"cuts.{cut}.joins")
+        if len(between) < 2 or len(set(between)) != len(between):
+            raise InputError(f"{path}: cuts.{cut}.joins does not name two or more layers")
+        cuts[cut] = tuple(between)
+        if "size" in table[cut]:
+            sizes[cut] = positive(values, f"cuts.{cut}.size")
+    return cuts, sizes
 
 
 def build(values, path):
@@ -234,26 +349,25 @@ def build(values, path):
     layers = layer_table(values, "layers")
     label_layers = layer_table(values, "label_layers")
 
+    tap_cells_table = optional(values, "tap_cells")
+    if tap_cells_table is not None and not isinstance(tap_cells_table, dict):
+        raise InputError(f"{path}: tap_cells is not a table of tap cells")
+    roles = read_roles(values, path, tap_cells_table)
+    implants = roles["implants"]
+
     # the row and its own site, which carries the row's rails and wells
     row_site = words(values, "row.site", single=True)[0]
-    row_height = positive(values, "row.height")
     site_names = values.get("sites")
     if not isinstance(site_names, dict) or row_site not in site_names:
         raise InputError(f"{path}: the row's site {row_site} is not in [sites]")
-    sites = {name: read_site(values, name) for name in site_names}
+    sites = {name: read_site(values, name, implants) for name in site_names}
     row = sites[row_site]
-    if abs(row.height - row_height) > 1e-9:
-        raise InputError(f"{path}: site {row_site} is {row.height:g} high, the row {row_height:g}")
     if row.rails is None:
         row.rails = centres(values, "rails.centre")
-    if row.nwell is None:
-        row.nwell = [(values.number("nwell.bottom"), values.number("nwell.top"))]
+    if row.well is None:
+        row.well = [(values.number("well.bottom"), values.number("well.top"))]
     if row.implants is None:
-        row.implants = {
-            layer: pairs(values, f"implants.{layer}")
-            for layer in values.get("implants")
-            if layer != "overhang"
-        }
+        row.implants = implant_bands(values, "implants", implants)
 
     # supply rails as (layer, width), the rail layer first
     rail_layers = [(words(values, "rails.layer", single=True)[0], positive(values, "rails.width"))]
@@ -270,31 +384,20 @@ def build(values, path):
         tracks[layer] = {d: values.numbers(f"tracks.{layer}.{d}", 2) for d in directions}
         if any(pitch <= 0 for _, pitch in tracks[layer].values()):
             raise InputError(f"{path}: tracks.{layer} has a pitch that is not positive")
+    counted = row_tracks(values, path, row.height, rail_layers[0][0], tracks)
 
     tap_cells = {}
-    table = optional(values, "tap_cells")
-    if table is not None and not isinstance(table, dict):
-        raise InputError(f"{path}: tap_cells is not a table of tap cells")
-    for name in table or {}:
+    for name in tap_cells_table or {}:
         key = f"tap_cells.{name}"
-        implants = {layer: pairs(values, f"{key}.{layer}") for layer in ("nsdm", "psdm")}
+        bands = implant_bands(values, key, implants, others=("ptap", "ntap"))
         taps = []
         for tap in ("ptap", "ntap"):
             x, y = values.numbers(f"{key}.{tap}.x", 2), values.numbers(f"{key}.{tap}.y", 2)
             taps.append((tap, (x[0], y[0], x[1], y[1])))
-        tap_cells[name] = TapCell(name, implants, taps)
+        tap_cells[name] = TapCell(name, bands, taps)
 
     # cuts join every layer they name that they overlap (licon: poly, diff, tap and li1)
-    cuts = {}
-    table = optional(values, "lef.cuts")
-    table = {} if table is None else table
-    if not isinstance(table, dict):
-        raise InputError(f"{path}: lef.cuts is not a table")
-    for cut in table:
-        between = words(values, f"lef.cuts.{cut}")
-        if len(between) < 2 or len(set(between)) != len(between):
-            raise InputError(f"{path}: lef.cuts.{cut} does not name two or more layers")
-        cuts[cut] = tuple(between)
+    cuts, sizes = read_cuts(values, path)
 
     # device bodies: where a marker crosses a conductor, the conductor is a device and no net passes
     routing = words(values, "lef.routing")
@@ -313,7 +416,10 @@ def build(values, path):
         if layer not in routing and layer not in conductors:
             raise InputError(f"{path}: lef.device_bodies.{layer} cuts a layer that is not in lef.routing or lef.conductors")
 
-    pin_access = read_pin_access(values, path)
+    pin_access = read_pin_access(values, path, cuts, sizes)
+    window = positive(values, "wells.window")
+    overhang = values.number("well.overhang")
+    well_width(values, path, sites, overhang)
 
     template = Template(
         path=path,
@@ -323,43 +429,99 @@ def build(values, path):
         gds_files=file_list(values, "files.gds", folder),
         layers=layers,
         label_layers=label_layers,
+        roles=roles,
         routing=routing,
         cuts=cuts,
         well_layers=well_layers,
         drawn_wells=words(values, "lef.drawn_wells") if optional(values, "lef.drawn_wells") is not None else [],
         sites=sites,
         row_site=row_site,
-        boundary=words(values, "row.boundary", single=True)[0],
         rail_layers=rail_layers,
         pin_access=pin_access,
         min_access_points=count(values, "pins.min_access_points"),
         tracks=tracks,
-        nwell_overhang=values.number("nwell.overhang"),
-        window=positive(values, "wells.window"),
+        well_overhang=overhang,
+        window=window,
         conductors=conductors,
         bodies=bodies,
         tap_cells=tap_cells,
     )
 
-    # every layer that a check uses must have a GDS number
-    named = [template.boundary, *[layer for layer, _ in rail_layers], *template.pin_layers, *template.routing]
-    named += [layer for group in cuts.values() for layer in group] + list(cuts) + ["nwell", *row.implants]
+    # every layer that a check uses must have a GDS number, and every GDS number a use
+    named = {}
+    for key, layer in template.role_layers():
+        named.setdefault(layer, key)
+    uses = [("rails.layer", layer) for layer, _ in rail_layers] + [("pins.layers", layer) for layer in template.pin_layers]
+    uses += [("lef.routing", layer) for layer in routing] + [("lef.conductors", layer) for layer in conductors]
+    for cut, between in cuts.items():
+        uses += [(f"cuts.{cut}", cut)] + [(f"cuts.{cut}.joins", layer) for layer in between]
     for access in pin_access.values():
-        named += [access.cut, *access.vertical, *access.horizontal]
-    named += [layer for site in sites.values() for layer in site.implants or {}]
-    named += ["tap"] if tap_cells else []
-    named += template.drawn_wells + template.conductors
-    named += list(bodies) + [layer for markers in bodies.values() for layer in markers]
-    for name in named:
-        template.layer(name)
+        key = f"pins.access.{access.layer}"
+        uses += [(f"{key}.cut", access.cut)]
+        uses += [(f"{key}.vertical_tracks", layer) for layer in access.vertical]
+        uses += [(f"{key}.horizontal_tracks", layer) for layer in access.horizontal]
+    uses += [("lef.drawn_wells", layer) for layer in template.drawn_wells]
+    for layer, markers in bodies.items():
+        uses += [(f"lef.device_bodies.{layer}", layer)] + [(f"lef.device_bodies.{layer}", marker) for marker in markers]
+    for key, layer in uses:
+        named.setdefault(layer, key)
+    for layer, key in named.items():
+        if layer not in layers:
+            raise InputError(f"{path}: {key} names layer {layer}, which is not in [layers]")
+    for layer in layers:
+        if layer not in named and layer not in well_layers:
+            raise InputError(f"{path}: layers.{layer} is a layer that no role or check uses")
+
+    # every track set is crossed by a pin access or counts the row's height
+    crossed = set(counted)
     for access in pin_access.values():
         for name in access.vertical:
             if "X" not in tracks.get(name, {}):
                 raise InputError(f"{path}: vertical track layer {name} has no X tracks")
+            crossed.add((name, "X"))
         for name in access.horizontal:
             if "Y" not in tracks.get(name, {}):
                 raise InputError(f"{path}: horizontal track layer {name} has no Y tracks")
+            crossed.add((name, "Y"))
+    for layer, directions in tracks.items():
+        for direction in directions:
+            if (layer, direction) not in crossed:
+                raise InputError(f"{path}: tracks.{layer}.{direction} is a track set that no pins.access crosses and row.tracks does not count")
     return template
+
+
+def row_tracks(values, path, height, rail_layer, tracks):
+    """Check the row's height in horizontal tracks of the rail layer, where row.tracks states it
+
+    Return the track sets that row.tracks counts.
+    """
+    if optional(values, "row.tracks") is None:
+        return []
+    stated = count(values, "row.tracks")
+    if "Y" not in tracks.get(rail_layer, {}):
+        raise InputError(f"{path}: row.tracks counts {rail_layer} Y tracks, and tracks.{rail_layer} has none")
+    pitch = tracks[rail_layer]["Y"][1]
+    if abs(stated * pitch - height) > 1e-6:
+        raise InputError(f"{path}: row.tracks is {stated}, and {stated} {rail_layer} Y tracks of {pitch:g} um are not the row's {height:g} um")
+    return [(rail_layer, "Y")]
+
+
+def well_width(values, path, sites, overhang):
+    """Refuse a template whose stated well is narrower than well.min_width, where it states one
+
+    The narrowest well a cell draws is one site wide with the overhang at
+    both sides, and the band's height is its width in y.
+    """
+    if optional(values, "well.min_width") is None:
+        return
+    least = positive(values, "well.min_width")
+    for site in sites.values():
+        widths = [site.width + 2 * overhang] + [high - low for low, high in site.well or []]
+        if min(widths) < least - 1e-9:
+            raise InputError(
+                f"{path}: well.min_width is {least:g}, and a cell of site {site.name} as the template states it "
+                f"draws a well {min(widths):g} wide"
+            )
 
 
 def count(values, key):
@@ -369,8 +531,12 @@ def count(values, key):
     return value
 
 
-def read_pin_access(values, path):
-    """Read [pins]: the layers a signal pin may lie on, and the access of each"""
+def read_pin_access(values, path, cuts, sizes):
+    """Read [pins]: the layers a signal pin may lie on, and the access of each
+
+    The access names its cut, whose size is the one [cuts] states; a size on
+    a cut that no pin access names is read by no check and so is refused.
+    """
     layers = words(values, "pins.layers")
     table = optional(values, "pins.access")
     if not isinstance(table, dict):
@@ -384,11 +550,20 @@ def read_pin_access(values, path):
     access = {}
     for layer in layers:
         key = f"pins.access.{layer}"
+        cut = words(values, f"{key}.cut", single=True)[0]
+        if cut not in cuts:
+            raise InputError(f"{path}: {key}.cut names {cut}, which is not in [cuts]")
+        if cut not in sizes:
+            raise InputError(f"{path}: {key}.cut names {cut}, and cuts.{cut} states no size")
         access[layer] = PinAccess(
             layer=layer,
-            cut=words(values, f"{key}.cut", single=True)[0],
-            size=positive(values, f"{key}.size"),
+            cut=cut,
+            size=sizes[cut],
             vertical=words(values, f"{key}.vertical_tracks"),
             horizontal=words(values, f"{key}.horizontal_tracks"),
         )
+    landed = {item.cut for item in access.values()}
+    for cut in sizes:
+        if cut not in landed:
+            raise InputError(f"{path}: cuts.{cut}.size is the size of a cut that no pins.access names, and no check reads it")
     return access

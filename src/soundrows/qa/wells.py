@@ -1,4 +1,4 @@
-"""Wells check: nwell and implant bands where cells meet, and the tap cell's own bands"""
+"""Wells check: well and implant bands where cells meet, and the tap cell's own bands"""
 
 import klayout.db as kdb
 
@@ -10,17 +10,17 @@ from .geometry import box_region, covered, describe_box, merge_intervals
 
 def run(template, cell):
     site = outline.row_site(template, cell)
-    if site is None or site.nwell is None or site.implants is None:
-        raise InputError(f"{cell.name}: {template.path} states no nwell and implant bands for a cell {cell.macro.height:g} high")
+    if site is None or site.well is None or site.implants is None:
+        raise InputError(f"{cell.name}: {template.path} states no well and implant bands for a cell {cell.macro.height:g} high")
     width = outline.width(template, cell)
     if width <= 0:
         raise InputError(f"{cell.name}: no width to lay the wells windows in")
-    overhang = cell.units(template.nwell_overhang)
+    overhang = cell.units(template.well_overhang)
     window = cell.units(template.window)
     tap = template.tap_cells.get(cell.name)
     implants = tap.implants if tap else site.implants
 
-    yield from bands(cell, template, "nwell", site.nwell, windows(width, window, overhang))
+    yield from bands(cell, template, template.well, site.well, windows(width, window, overhang))
     for layer, stated in implants.items():
         yield from bands(cell, template, layer, stated, windows(width, window, 0))
     if tap:
@@ -192,7 +192,7 @@ def split(cell, region, name, windows, y1, y2):
 
 def taps(cell, template, tap):
     """Compare the tap diffusions with the stated tap boxes"""
-    region = cell.region(template.layer("tap"))
+    region = cell.region(template.layer(template.tap))
     stated = kdb.Region()
     for _, (x1, y1, x2, y2) in tap.taps:
         stated.insert(kdb.Box(cell.units(x1), cell.units(y1), cell.units(x2), cell.units(y2)))

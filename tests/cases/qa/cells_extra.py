@@ -18,10 +18,11 @@ LABEL_LAYERS = {**rowcells.LABEL_LAYERS, "met3": (70, 5)}
 MET1_PINS = [
     ('layers = ["li1"]', 'layers = ["li1", "met1"]'),
     (
-        "# abstract against layout",
-        '[pins.access.met1]\ncut = "via"\nsize = 0.15\nvertical_tracks = ["met2"]\nhorizontal_tracks = ["met1"]\n\n'
-        "# abstract against layout",
+        "# cuts: the layers",
+        '[pins.access.met1]\ncut = "via"\nvertical_tracks = ["met2"]\nhorizontal_tracks = ["met1"]\n\n'
+        "# cuts: the layers",
     ),
+    ('via = { joins = ["met1", "met2"] }', 'via = { joins = ["met1", "met2"], size = 0.15 }'),
 ]
 
 # poly is cut where the poly resistor marker crosses it
@@ -40,9 +41,12 @@ MET1_SHORT = [
 MET3 = [
     ("met2 = [69, 20]\n", "met2 = [69, 20]\nvia2 = [69, 44]\nmet3 = [70, 20]\n"),
     ('routing = ["li1", "met1", "met2"]', 'routing = ["li1", "met1", "met2", "met3"]'),
-    ('via = ["met1", "met2"] }', 'via = ["met1", "met2"], via2 = ["met2", "met3"] }'),
+    ('via = { joins = ["met1", "met2"] }\n', 'via = { joins = ["met1", "met2"] }\nvia2 = { joins = ["met2", "met3"] }\n'),
 ]
 MET3_LABELS = [("met1 = [68, 5]\n", "met1 = [68, 5]\nmet3 = [70, 5]\n")]
+
+# the comment above [row], before which a change states more sites
+ROW = "# the row: its site, and its height in met1 rows, the rail layer's Y tracks\n"
 
 # two rows, N below FS, sharing the VPWR rail
 DOUBLE_HEIGHT = 2 * HEIGHT
@@ -53,12 +57,12 @@ def two_rows(under="{ VGND = [0.0, 10.88] }"):
     """Return the change that states a double-height site, with li1 under the rails UNDER names"""
     rails = "centre = { VGND = [0.0, 10.88], VPWR = [5.44] }\n" + (f"under = {under}\n" if under else "")
     site = (
-        '[sites.qa_double]\nwidth = 0.46\nheight = 10.88\nclass = "CORE"\nsymmetry = "Y"\n\n'
+        '[sites.qa_double]\nwidth = 0.46\nheight = 10.88\n\n'
         f"[sites.qa_double.rails]\n{rails}\n"
-        f"[sites.qa_double.nwell]\nbands = [[2.50, {DOUBLE_TOP}]]\n\n"
+        f"[sites.qa_double.well]\nbands = [[2.50, {DOUBLE_TOP}]]\n\n"
         f"[sites.qa_double.implants]\nnsdm = [[-0.19, 2.50], [{DOUBLE_TOP}, 11.07]]\npsdm = [[2.50, {DOUBLE_TOP}]]\n\n"
     )
-    return [("# row and cell boundary\n", site + "# row and cell boundary\n")]
+    return [(ROW, site + ROW)]
 
 
 def two_row_cell(name="qa_fill_dbl", sites=3, height=DOUBLE_HEIGHT):

@@ -1,10 +1,7 @@
 # sr16 row for the QA kit's test cells, with its library in the same folder
 
 name = "qa_row"
-kit = "sky130"
-units = "um"
 grid = 0.005
-devices = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
 
 # library files, relative to this file
 [files]
@@ -28,10 +25,13 @@ met2 = [69, 20]
 nsdm = [93, 44]
 psdm = [94, 20]
 
-# pin purposes
-[pin_layers]
-li1 = [67, 16]
-met1 = [68, 16]
+# the layer of each part of the row, as [layers] names it: the cell outline, the well that
+# the wells check judges, the well taps of the tap cells and the implants
+[roles]
+boundary = "boundary"
+well = "nwell"
+tap = "tap"
+implants = ["nsdm", "psdm"]
 
 # label purposes
 [label_layers]
@@ -44,15 +44,11 @@ pwell = [64, 59]
 [sites.sr16_site]
 width = 0.46
 height = 5.44
-class = "CORE"
-symmetry = "Y"
 
-# row and cell boundary
+# the row: its site, and its height in met1 rows, the rail layer's Y tracks
 [row]
 site = "sr16_site"
-height = 5.44
 tracks = 16
-boundary = "boundary"
 
 # supply rails, centred on y
 [rails]
@@ -65,21 +61,12 @@ centre = { VGND = 0.0, VPWR = 5.44 }
 layer = "li1"
 width = 0.17
 
-# rail cuts at x = offset + k pitch
-[rails.cut]
-layer = "mcon"
-size = 0.17
-offset = 0.23
-pitch = 0.46
-
-# routing tracks as [offset, pitch], X vertical and Y horizontal
+# the routing tracks that a pin access crosses and row.tracks counts, as [offset, pitch],
+# X vertical and Y horizontal (tech/sr16.tracks has every layer)
 [tracks]
-li1 = { X = [0.23, 0.46], Y = [0.17, 0.34] }
-met1 = { X = [0.17, 0.34], Y = [0.17, 0.34] }
-met2 = { X = [0.23, 0.46], Y = [0.23, 0.46] }
-met3 = { X = [0.34, 0.68], Y = [0.34, 0.68] }
-met4 = { X = [0.46, 0.92], Y = [0.46, 0.92] }
-met5 = { X = [1.70, 3.40], Y = [1.70, 3.40] }
+li1 = { X = [0.23, 0.46] }
+met1 = { Y = [0.17, 0.34] }
+met2 = { X = [0.23, 0.46] }
 
 # signal pins: the layers they may lie on and the access points the grid check counts
 [pins]
@@ -89,17 +76,21 @@ min_access_points = 2
 # an li1 pin takes an mcon where an li1 or met2 column crosses a met1 row
 [pins.access.li1]
 cut = "mcon"
-size = 0.17
 vertical_tracks = ["li1", "met2"]
 horizontal_tracks = ["met1"]
 
-# abstract against layout: routing and conducting layers, the cuts that join them, the
-# device bodies that cut a conductor in two (a gate its diffusion), and body layers
+# cuts: the layers each one joins, and the square in um of a cut that a pin access lands
+[cuts]
+licon = { joins = ["poly", "diff", "tap", "li1"] }
+mcon = { joins = ["li1", "met1"], size = 0.17 }
+via = { joins = ["met1", "met2"] }
+
+# abstract against layout: routing and conducting layers, the device bodies that cut a
+# conductor in two (a gate its diffusion), and body layers
 [lef]
 routing = ["li1", "met1", "met2"]
 conductors = ["poly", "diff", "tap"]
 device_bodies = { diff = ["poly"] }
-cuts = { licon = ["poly", "diff", "tap", "li1"], mcon = ["li1", "met1"], via = ["met1", "met2"] }
 wells = ["nwell", "pwell"]
 drawn_wells = ["nwell"]
 
@@ -108,8 +99,9 @@ drawn_wells = ["nwell"]
 [wells]
 window = 1.27
 
-# nwell, x from -overhang to W + overhang
-[nwell]
+# the well of the row, x from -overhang to W + overhang; the kit refuses a template whose
+# one-site well is narrower than min_width (nwell.1)
+[well]
 bottom = 2.50
 top = 5.63
 overhang = 0.19
@@ -119,13 +111,6 @@ min_width = 0.84
 [implants]
 nsdm = [-0.19, 2.50]
 psdm = [2.50, 5.63]
-overhang = 0.19
-
-# well taps
-[taps]
-in_logic_cells = false
-reach = 15.0
-rules = ["LU.2", "LU.3"]
 
 # tap cell bands as y pairs, tap diffusions as x and y pairs
 [tap_cells.qa_tap_1]

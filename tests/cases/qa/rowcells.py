@@ -200,10 +200,10 @@ def write_template(folder, lef=None, gds=None, replace=()):
             raise ValueError(f"{TEMPLATE}: no {old!r} to replace")
         text = text.replace(old, new)
 
-    # Name the tap cell only in a library that has it, as the kit requires
+    # Name the tap cell and its tap layer only in a library that has it, as the kit requires
     library = Path(folder) / "cells.lef"
     if not library.exists() or "MACRO qa_tap_1\n" not in library.read_text():
-        text = text[: text.index("[tap_cells.qa_tap_1]")]
+        text = text[: text.index("[tap_cells.qa_tap_1]")].replace('tap = "tap"\n', "", 1)
     path = Path(folder) / "row.toml"
     path.write_text(text)
     return path

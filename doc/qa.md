@@ -16,7 +16,7 @@ sound-rows qa TEMPLATE [--cells CELL ...] [--checks CHECK ...] [--output DIR]
 | 1 | at least one finding |
 | 2 | an input can't be read or a check can't run |
 
-Exit 2 comes with a message that names the file and the cause. A missing or garbled template, LEF or GDS, a path variable that is not set, a LEF layer that the template does not name, a LEF macro found in no GDS or in two, a LEF shape the kit does not read (a path, an iterated shape or a via), an unknown cell or check name, a template key of the wrong kind (a cut that names fewer than two layers, a device body on a layer that no net follows, a well layer among the conducting layers, a pin layer without its `pins.access` table, a window that is not positive), and a crash of the kit itself all give exit 2. The kit only reads its inputs.
+Exit 2 comes with a message that names the file and the cause. A missing or garbled template, LEF or GDS, a path variable that is not set, a LEF layer that the template does not name, a LEF macro found in no GDS or in two, a LEF shape the kit does not read (a path, an iterated shape or a via), an unknown cell or check name, a template key that no check reads or that is of the wrong kind (see [Templates](#templates)), a role whose layer no cell of the GDS draws, and a crash of the kit itself all give exit 2. The kit only reads its inputs.
 
 A finding line has the form `qa CHECK CELL: KIND: text`, for example:
 
@@ -47,7 +47,7 @@ All geometry is compared in the GDS database unit, so a difference of one manufa
 | grid | A GDS vertex of any layer off the manufacturing grid, and a LEF vertex or SIZE off it. A signal pin on none of the template's pin layers, and a signal pin with no track crossing at which its contact lies wholly inside it. |
 | site | A LEF SIZE or GDS boundary that is not a whole number of sites wide, or not as high as its site. |
 | rails | A rail that is missing, that does not run across the whole cell, that is narrower than stated, or that is not centred on its edge, for the met1 rail and, where the site states one, the li1 under-rail. |
-| wells | Where the cell meets its neighbours, an nwell or implant band whose edge is not at its stated y, that stops short of the cell edge, or nwell or implant outside the stated bands. A band that is not one piece from the left side to the right. For a tap cell, its own implant bands and tap diffusions. |
+| wells | Where the cell meets its neighbours, a well or implant band whose edge is not at its stated y, that stops short of the cell edge, or well or implant outside the stated bands. A band that is not one piece from the left side to the right. For a tap cell, its own implant bands and tap diffusions. |
 | lef | SIZE against the GDS boundary, a missing boundary, a missing or unknown SITE, each pin against the GDS shapes connected to its labels, body pins outside the drawn well, labels that name no pin, and drawn shapes of the routing layers that lie under no pin or OBS. |
 
 ### Pin access
@@ -58,8 +58,9 @@ A router lands on a signal pin with a contact at a crossing of a vertical and a 
 |---|---|---|---|
 | li1 | a 0.17 um mcon square | li1 and met2 X | met1 Y |
 | met1 (hd and hdll only) | a 0.15 um via square | met2 X | met1 Y |
+| Metal1 (sg13g2_stdcell) | a 0.19 um Via1 square | Metal2 X | Metal1 Y |
 
-A crossing is an access point when the contact's square, centred on it, lies wholly inside the pin's LEF shapes on that layer. The grid check reports a pin with no access point on any of its layers. Note that a track in each direction is not enough, because a U-shaped pin can hold a contact on a vertical track in its bar and on a horizontal track in its legs with no crossing that holds one (14 pins of sky130_fd_sc_hd are drawn so, sky130_fd_sc_hd__o211a_4 A1 among them). The grid check reads the pins of the LEF, because that is what the router sees, and the lef check holds the LEF pins equal to the layout. The pinaccess check, when it is built, counts the same crossings with the same code (`src/soundrows/qa/access.py`) against `min_access_points`.
+A crossing is an access point when the contact's square, centred on it, lies wholly inside the pin's LEF shapes on that layer. The grid check reports a pin with no access point on any of its layers. Note that a track in each direction is not enough, because a U-shaped pin can hold a contact on a vertical track in its bar and on a horizontal track in its legs with no crossing that holds one (14 pins of sky130_fd_sc_hd are drawn so, sky130_fd_sc_hd__o211a_4 A1 among them). The grid check reads the pins of the LEF, because that is what the router sees, and the lef check holds the LEF pins equal to the layout. The pinaccess check, when it is built, counts the same crossings with the same code (`src/soundrows/qa/access.py`) against `pins.min_access_points`. Until then the kit reads that key only to refuse a value that is not a whole number of 1 or more.
 
 ### Rails
 
@@ -67,7 +68,7 @@ The rails check takes, for each rail, the band of the layer that covers the whol
 
 ### Wells and implants
 
-The wells check judges each nwell and implant band where the cell meets its neighbours. It looks at two windows, one from the left cell edge and one from the right, each 1.27 um wide (`[wells] window`). That width is nwell.2a of the kit's KLayout deck `sky130A_mr.drc`, the widest well or implant rule that reaches across a junction, beside nwell.1 (0.84 um) and nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1, hvtp.2, lvtn.1a and lvtn.2 (0.38 um). For the nwell each window also takes in the overhang past the cell edge, and in a cell narrower than one window both windows cover the whole cell. Inside each window the band must cover the full window width from its stated lower edge to its stated upper edge, so a notch near the cell edge is judged by its deepest point.
+The wells check judges the band of the well layer (`roles.well`) and of each implant layer (`roles.implants`) where the cell meets its neighbours. It looks at two windows, one from the left cell edge and one from the right, each as wide as `[wells] window`. For sky130 that is 1.27 um, nwell.2a of the kit's KLayout deck `sky130A_mr.drc`, the widest well or implant rule that reaches across a junction, beside nwell.1 (0.84 um) and nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1, hvtp.2, lvtn.1a and lvtn.2 (0.38 um). For the well each window also takes in the overhang past the cell edge, and in a cell narrower than one window both windows cover the whole cell. Inside each window the band must cover the full window width from its stated lower edge to its stated upper edge, so a notch near the cell edge is judged by its deepest point.
 
 | kind | meaning |
 |---|---|
@@ -87,22 +88,51 @@ On every routing layer on which the LEF pin has shapes, the pin must equal the n
 
 ## Templates
 
-A template is a TOML file. `templates/sr16.toml` states the sr16 row (see [template.md](template.md)), and `templates/sky130_fd_sc_hd.toml` and `templates/sky130_fd_sc_hdll.toml` state the rows of the kit libraries as their files show them. Paths in `[files]` are relative to the template file and may name `$PDK_ROOT`.
+A template is a TOML file that states one library's row. `templates/sr16.toml` states the sr16 row (see [template.md](template.md)), and `templates/sky130_fd_sc_hd.toml`, `templates/sky130_fd_sc_hdll.toml` and `templates/sg13g2_stdcell.toml` state the rows of the kit libraries and of IHP's library as their own files show them. Paths in `[files]` are relative to the template file and may name `$PDK_ROOT`.
+
+The kit reads every key of a template, and it refuses with exit 2 and the key's name a key that no check reads, so every line you write changes what the kit does. A misspelt key is refused, and so is a key that describes the library but that no check uses (a site's class, the rails' cut pitch, a track set that no pin access crosses, a layer that nothing names).
 
 | table | what it states |
 |---|---|
 | `[files]` | `lef` and `gds`, lists of paths or patterns |
-| `[layers]` | the GDS `[layer, datatype]` of every layer the checks use, by its LEF name |
+| `[layers]` | the GDS `[layer, datatype]` of every layer that a role or a check names, under its LEF name |
+| `[roles]` | the layers of the row's parts (see below) |
 | `[label_layers]` | where the GDS keeps the pin labels of each layer |
-| `[sites.NAME]` | width and height of each site, and for a site other than the row's its own `rails.centre`, `rails.under`, `nwell.bands` and `implants` where it has them |
-| `[row]` | the row's site, height, met1 track count and boundary layer |
+| `[sites.NAME]` | width and height of each site, and for a site other than the row's its own `rails.centre`, `rails.under`, `well.bands` and `implants` where it has them |
+| `[row]` | the row's site, and optionally `tracks`, the row's height in Y tracks of the rail layer |
 | `[rails]` | rail layer, width and centre of each supply, and the under-rail layer and width |
-| `[tracks]` | offset and pitch of the X and Y tracks of each routing layer |
-| `[pins]` | the layers a signal pin may lie on, `min_access_points`, and for each layer a `[pins.access.LAYER]` table with its contact cut, the cut's size and the vertical and horizontal track layers |
-| `[lef]` | routing and conducting layers, the layers each cut joins, the device bodies that cut a conductor, the body layers, and those of them that the GDS draws |
+| `[tracks]` | offset and pitch of each track set that a pin access crosses or `row.tracks` counts |
+| `[pins]` | the layers a signal pin may lie on, `min_access_points`, and for each layer a `[pins.access.LAYER]` table with its contact cut and the vertical and horizontal track layers |
+| `[cuts]` | for each cut, the layers it `joins`, and the `size` of its square where a pin access lands it |
+| `[lef]` | routing and conducting layers, the device bodies that cut a conductor, the layers of body pins, and those of them that the GDS draws |
 | `[wells]` | the width of the window at each cell side |
-| `[nwell]`, `[implants]` | the row's bands as y pairs, and the nwell's side overhang |
+| `[well]` | the row's well band (`bottom`, `top`), its side `overhang`, and optionally `min_width` |
+| `[implants]` | the bands of each implant layer as y pairs |
 | `[tap_cells.NAME]` | a tap cell's own implant bands and tap diffusions |
+
+The checks find the row's layers by their role, never by a fixed name.
+
+| role | layer |
+|---|---|
+| `boundary` | the cell outline, compared with the LEF SIZE |
+| `well` | the drawn well whose band the wells check judges |
+| `implants` | each implant whose bands the wells check judges |
+| `tap` | the tap diffusion of the tap cells, given only where `[tap_cells]` names one |
+
+Each role's layer must be drawn by at least one cell of the GDS files, so a wrong layer number stops the run rather than giving a finding on every cell. The template also checks its own numbers where you give them. `row.tracks` times the rail layer's Y pitch must equal the row's site height, and `well.min_width` must not exceed the narrowest well that the template lets a cell draw, one site plus the overhang at both sides, or the band's height.
+
+### Writing a template for another library
+
+`templates/sg13g2_stdcell.toml` was written from IHP's own files in the order below, and you can follow the same steps for any library.
+
+1. Give the cell LEF and the GDS in `[files]`. A LEF that holds the SITE (sg13g2_stdcell.lef holds CoreSite) is enough, because the kit reads no tech LEF.
+2. Name each layer in `[layers]` as the LEF names it (Metal1, Via1), because the kit looks LEF layers up there, and take the GDS numbers from the PDK's layer map (sg13g2.lyp in `libs.tech/klayout/tech`). The boundary is the layer the cells draw their outline on, prBoundary 189/4 here and not the drawing purpose 189/0.
+3. Fill `[roles]`. IHP draws its well on NWell and its p+ implant on pSD, and no cell draws nSD, because n+ is wherever pSD is not. The library has no tap cells, since every cell ties its wells through Activ under its rails, so the template has no `tap` role.
+4. State the site and the row from the LEF's SITE (0.48 by 3.78 um), and the rails from a plain cell's VSS and VDD pins (Metal1, 0.44 um wide, centred on the cell edges). IHP cells have no local interconnect, so there is no `[rails.under]`.
+5. Take the tracks from the PDK's tracks file (`libs.tech/librelane/sg13g2_stdcell/tracks.info`). A signal pin lies on Metal1 and takes a 0.19 um Via1 (the cut of the tech LEF's vias) where a Metal2 column crosses a Metal1 row. One cell, sg13g2_sdfbbp_1, brings its pin D up to Metal2 as well, so Metal2 is a pin layer too, reached by a Via2 from a Metal3 row. Note that ORFS's own ihp-sg13g2 platform sets other Metal1 and Metal2 pitches.
+6. List the cuts and what they join. Cont joins GatPoly, Activ and Metal1, and since one Activ layer draws both the devices and the taps, Activ is the only diffusion conductor, cut by GatPoly where a gate crosses it.
+7. Read the well and implant bands from a few plain cells (inv_1, fill_1, a21o_1) with klayout.db. The window is the widest well or implant rule of the PDK's deck that reaches across a junction (NW.b1, 1.80 um, in IHP's KLayout deck), and `well.min_width` is the well's minimum width rule (NW.a, 0.62 um).
+8. Run `sound-rows qa` on the template. An exit 2 names the key to fix. Then draw and label a sample of the findings (see below) before you trust a kind, because a kind whose findings are mostly false shows a template that does not yet state the row as the library draws it.
 
 ## Results
 

@@ -2,7 +2,7 @@
 
 An sr16 cell is drawn in a row whose height is a whole number of horizontal met1 tracks. The cell is a whole number of sites wide, with its supply rails along the bottom and top edges, the NMOS devices in the lower half and the PMOS devices in the nwell of the upper half. Only the sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 devices are used. All dimensions on this page are in um, and every coordinate must lie on the manufacturing grid.
 
-The numbers on this page are kept in templates/sr16.toml, which the QA kit reads when it judges whether a library can be placed. The site LEF (tech/sr16_site.lef), the tracks file (tech/sr16.tracks) and the Magic procedures (layout/template.tcl) must agree with it, and tests/test_template.py checks that they do. If you change a number, change it in each file that holds it and run the test.
+The numbers on this page that the QA kit reads are kept in templates/sr16.toml, which the kit uses to judge whether a library can be placed. The template holds only what a check reads, so the site's class and symmetry are kept in the site LEF (tech/sr16_site.lef), the tracks of every layer in the tracks file (tech/sr16.tracks) and the rail cuts in the Magic procedures (layout/template.tcl). These files must agree with the template wherever they share a number, and tests/test_template.py checks that they do. If you change a number, change it in each file that holds it and run the test.
 
 ## Row and site
 
