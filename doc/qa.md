@@ -136,7 +136,7 @@ Each role's layer must be drawn by at least one cell of the GDS files, so a wron
 
 ## Results
 
-On sr16 every check reports no finding. The reports of the kit libraries are [reports/qa-sky130_fd_sc_hd.md](../reports/qa-sky130_fd_sc_hd.md) and [reports/qa-sky130_fd_sc_hdll.md](../reports/qa-sky130_fd_sc_hdll.md), which `make qa-kits` writes with the run's time and commit. Each ends with a precision sample: up to 3 findings of each check and kind and 10 more from the rest, drawn with the seed in `reports/qa-LIBRARY.labels.toml` and labelled true or false by reading the cell's LEF and GDS. A finding is true when the drawing shows what it says, read against the row as the library draws it. The labels file holds each label with one line of evidence, and a note for each kind whose findings need one. To label again after a change of the kit, run
+On sr16 every check reports no finding. The reports of the kit libraries are [reports/qa-sky130_fd_sc_hd.md](../reports/qa-sky130_fd_sc_hd.md), [reports/qa-sky130_fd_sc_hdll.md](../reports/qa-sky130_fd_sc_hdll.md) and [reports/qa-sg13g2_stdcell.md](../reports/qa-sg13g2_stdcell.md), which `make qa-kits` writes with the run's time and commit. Each ends with a precision sample: up to 3 findings of each check and kind and 10 more from the rest, drawn with the seed in `reports/qa-LIBRARY.labels.toml` and labelled true or false by reading the cell's LEF and GDS. A finding is true when the drawing shows what it says, read against the row as the library draws it. The labels file holds each label with one line of evidence, and a note for each kind whose findings need one. To label again after a change of the kit, run
 
 ```
 python -m soundrows.qa.sample templates/sky130_fd_sc_hd.toml build/qa/sky130_fd_sc_hd/findings.json reports/qa-sky130_fd_sc_hd.labels.toml
@@ -169,6 +169,8 @@ The sample holds 34 true findings of 36 on hd and 26 of 28 on hdll. Every kind r
 
 A first labelling of the sample found 24 of 42 hd findings and 25 of 33 hdll findings true, and its false findings showed three more things the checks misread. The probe cells mark metal resistors with short markers (72/15), which the lef check followed as wire and counted as bare metal, so the metal short layers are now device bodies whose area no LEF pin or OBS needs to cover. Six of hd's two-row level shifters are well-tap cells (LEF CLASS CORE WELLTAP) with tap columns of their own, so a well-tap cell whose own bands the template does not state is listed as not checked by the wells check. hdll's clkbuf_1 gives its VPB body pin no USE, which the grid check read as a signal pin on no pin layer, so a pin that lies on the well layers alone is a body pin and its missing USE is a lef finding (pin-use).
 
-`make test` runs the kit on sr16 and on both kit libraries in its other-cells stage. The sr16 run must report nothing, and the kit libraries' runs must end with exit 0 or 1.
+On sg13g2_stdcell (84 cells, commit d0a8300, the run that its report names) the kit took 1.5 s and gave 43 findings: 11 pin-off-track, 14 wells edge, 10 wells outside and 8 lef pin-shape. All 22 findings of its sample are true. The pins sampled are Metal1 pads narrower than the 0.48 um Metal2 pitch, the well findings are steps of the NWell and pSD edges 0.74 um or more in from the cell side, and the pin-shape findings are the RESET_B jumper of the reset flip-flops, which the LEF draws as OBS. A first labelling found one finding false, the Metal1 part of sg13g2_sdfbbp_1 D, which also lies on Metal2, so the template now lists Metal2 as a pin layer. The change of the templates to roles and read keys left the findings of sr16, hd and hdll as they were, finding for finding (`sound-rows qa` on each template before and after, `findings.json` compared).
+
+`make test` runs the kit on sr16 and on the three other libraries in its other-cells stage. The sr16 run must report nothing, and the other libraries' runs must end with exit 0 or 1.
 
 The abutment and pin-access checks of the QA kit are not built yet.
