@@ -58,15 +58,15 @@ That is 0.9 CPU-minutes against the block's share of 10. The flow runs one step 
 
 ## QA kit
 
-A run of `.ci/run` on a clean clone of commit 908108b, on this 8-core machine, gave these stage times, as `soundrows.stage` prints them. The other-cells stage runs the QA kit on sr16 and on the whole of sky130_fd_sc_hd and sky130_fd_sc_hdll, one library after another on one core.
+A run of `.ci/run` on a clean clone of commit 8745dc8, on this 8-core machine, gave these stage times, as `soundrows.stage` prints them. The other-cells stage runs the QA kit on sr16 and on the whole of sky130_fd_sc_hd, sky130_fd_sc_hdll and sg13g2_stdcell, one library after another on one core.
 
 | stage | what it held | wall | CPU |
 |---|---|---|---|
-| other-cells | the QA kit on 7 sr16 cells, 437 hd cells and 332 hdll cells | 18.3 s | 18.3 s |
-| pytest | 612 tests (2 of them listed misses), 301 of them the QA kit's | 55.4 s | 75.6 s |
-| signoff | every check, the five QA faults and strong_keeper among them (15 s of it) | 31.7 s | 149.9 s |
+| other-cells | the QA kit on 7 sr16 cells, 437 hd cells, 332 hdll cells and 84 sg13g2 cells | 20.1 s | 20.1 s |
+| pytest | 663 tests (2 of them listed misses) | 52.3 s | 72.6 s |
+| signoff | every check, the five QA faults and strong_keeper among them (17 s of it) | 34.7 s | 159.9 s |
 
-`make qa-kits` timed the kit on every hd cell at 7.3 s of wall time and 7.2 CPU-s, with a peak of 167 MB, under `/usr/bin/time -v` on commit 6763356 (`reports/qa-sky130_fd_sc_hd.md`). Three more runs of `sound-rows qa templates/sky130_fd_sc_hd.toml` on commit 908108b took 7.1 to 8.2 s of wall time and 7.1 to 8.2 CPU-s. The run on d59f089, before pin nets followed poly, diffusion and tap through licon, took 6.9 s. These runs were not repeated under `taskset -c 0,1`. The kit is one Python process on one core.
+`make qa-kits` timed the kit on every hd cell at 7.3 s of wall time and 7.2 CPU-s, with a peak of 167 MB, under `/usr/bin/time -v` on commit 6763356 (`reports/qa-sky130_fd_sc_hd.md`). Three more runs of `sound-rows qa templates/sky130_fd_sc_hd.toml` on commit 908108b took 7.1 to 8.2 s of wall time and 7.1 to 8.2 CPU-s. The run on d59f089, before pin nets followed poly, diffusion and tap through licon, took 6.9 s. The sg13g2_stdcell run took 1.0 s in that CI run and 1.5 s under `/usr/bin/time -v` on d0a8300 (`reports/qa-sg13g2_stdcell.md`). These runs were not repeated under `taskset -c 0,1`. The kit is one Python process on one core.
 
 ## Swing samples
 
@@ -93,7 +93,7 @@ The specification's swing rows need 400 mismatch samples in signoff's run, each 
 | views of every cell | 2 | 2 | measured 0.23 CPU-minutes for six cells and two extractions |
 | characterisation, 3 corners | 24 | 12 | measured 0.4 CPU-minutes for two cells, estimated 309 to 1,040 for the library |
 | block flow | 10 | 5 | measured 0.9 CPU-minutes for the row test block |
-| QA kit and pytest | 8 | 4 | architecture's share; the QA stage measured 0.31 CPU-minutes and pytest 1.26 on 908108b |
+| QA kit and pytest | 8 | 4 | architecture's share; the QA stage measured 0.34 CPU-minutes and pytest 1.21 on 8745dc8 |
 | signoff run: 400 swing samples | 47 | 23 | 400 x 7 CPU-seconds, below the model load measured since |
 | signoff run: logic, arcs, drawn, routed, faults | 18 | 10 | estimate, with six cells measured at 0.64 CPU-minutes |
 | total | 110 | 59 | |
