@@ -85,6 +85,24 @@ $(KIT_EXTRACTED): build/extracted/%.spice: signoff/kitcells.toml
 		|| { tail -n 20 build/log/$*.extract.log; exit 1; }
 	test -s $@
 
+# The first drawing of sr16_and2_1, rebuilt from its commit with that commit's layout
+# procedures and extracted the same way, for the studies that set it beside the cell
+AND2_1_FIRST := a1ccf2d
+FIRST := build/first
+
+$(FIRST)/sr16_and2_1.spice: signoff/first.toml
+	@rm -rf $(FIRST)/src && mkdir -p $(FIRST)/src/build/sch "$$HOME/.xschem"
+	@echo "first drawing sr16_and2_1 ($(AND2_1_FIRST))"
+	git archive $(AND2_1_FIRST) cells/sr16_and2_1 layout | tar -x -C $(FIRST)/src
+	@cd $(FIRST)/src && SR16_CELL=sr16_and2_1 magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > ../magic.log 2>&1 \
+		|| { tail -n 20 $(FIRST)/magic.log; exit 1; }
+	@xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_SETTINGS)' --command '$(XSCHEM_CHECK)' \
+		-o $(FIRST)/src/build/sch -N sr16_and2_1.spice $(FIRST)/src/cells/sr16_and2_1/sr16_and2_1.sch > $(FIRST)/xschem.log 2>&1 \
+		|| { tail -n 20 $(FIRST)/xschem.log; exit 1; }
+	@signoff extract signoff/first.toml sr16_and2_1 --to $(FIRST) --out $(FIRST)/signoff > $(FIRST)/extract.log 2>&1 \
+		|| { tail -n 20 $(FIRST)/extract.log; exit 1; }
+	test -s $@
+
 # Liberty at every corner, then models with specify delays from the typical corner
 VERILOG_MODELS := $(foreach c,$(CELLS),build/verilog/$(c).v)
 
@@ -153,11 +171,12 @@ qa-kits: venv
 # Studies, outside make test: each writes its report with the run's command and commit
 INV_2_FIRST := f9b0373
 
-studies: venv build/extracted/sr16_inv_2.spice build/extracted/sr16_and2_1.spice lef/sr16_and2_1.lef $(KIT_EXTRACTED)
+studies: venv build/extracted/sr16_inv_2.spice build/extracted/sr16_and2_1.spice lef/sr16_and2_1.lef $(KIT_EXTRACTED) \
+		$(FIRST)/sr16_and2_1.spice
 	$(VENV_PYTHON) -m soundrows.sizing
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitside --before $(INV_2_FIRST)
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.gdi
-	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitpair
+	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitpair --first-commit $(AND2_1_FIRST)
 
 # Copy rebuilt views over the committed ones, after a layout or circuit change
 update-views: views characterise

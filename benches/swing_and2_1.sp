@@ -4,10 +4,15 @@
 * that every ordered pair of vectors occurs once. gdi is low only at 11, and every other
 * vector is entered from 11 while 11 is entered from each of them, so the keeper always
 * starts from the opposite level. X is judged 20 ps before each change and at the end.
+*
+* The cell has a supply of its own, and its current is printed at every judge point,
+* because a restoring device that fights the pass path still passes a level test
+* whenever the pass path wins. supply_ua is the largest of them.
 
 .param step=2n edge=50p
 
 vpwr vpwr 0 {vdd}
+vdut vdut 0 {vdd}
 vgnd vgnd 0 0
 
 * drivers: sr16_inv_2 fed by ramps of the inverted vector
@@ -21,7 +26,7 @@ xa a_in vgnd vgnd vpwr vpwr a sr16_inv_2
 xb b_in vgnd vgnd vpwr vpwr b sr16_inv_2
 
 * cell under test, loaded with 5 fF and an inverter
-xdut a b vgnd vgnd vpwr vpwr x sr16_and2_1
+xdut a b vgnd vgnd vdut vdut x sr16_and2_1
 cx x 0 5f
 xload x vgnd vgnd vpwr vpwr y sr16_inv_2
 
@@ -42,9 +47,25 @@ xload x vgnd vgnd vpwr vpwr y sr16_inv_2
 .meas tran v11c find v(x) at=23.98n
 .meas tran v00d find v(x) at=25.98n
 
+* supply current of the cell at the same points, in uA drawn from VPWR
+.meas tran i00a find par('-1e6*i(vdut)') at=1.98n
+.meas tran i01a find par('-1e6*i(vdut)') at=3.98n
+.meas tran i00b find par('-1e6*i(vdut)') at=5.98n
+.meas tran i10a find par('-1e6*i(vdut)') at=7.98n
+.meas tran i00c find par('-1e6*i(vdut)') at=9.98n
+.meas tran i11a find par('-1e6*i(vdut)') at=11.98n
+.meas tran i01b find par('-1e6*i(vdut)') at=13.98n
+.meas tran i10b find par('-1e6*i(vdut)') at=15.98n
+.meas tran i01c find par('-1e6*i(vdut)') at=17.98n
+.meas tran i11b find par('-1e6*i(vdut)') at=19.98n
+.meas tran i10c find par('-1e6*i(vdut)') at=21.98n
+.meas tran i11c find par('-1e6*i(vdut)') at=23.98n
+.meas tran i00d find par('-1e6*i(vdut)') at=25.98n
+
 * lowest high and highest low, in % of VDD, and whether every vector gave the right level
 .meas tran high_pct param='100*min(min(v11a, v11b), v11c)/vdd'
 .meas tran low_pct param='100*max(max(max(max(v00a, v01a), max(v00b, v10a)), max(max(v00c, v01b), max(v10b, v01c))), max(v10c, v00d))/vdd'
 .meas tran ok param='(high_pct >= 90) * (low_pct <= 10)'
+.meas tran supply_ua param='max(max(max(max(abs(i00a), abs(i01a)), max(abs(i00b), abs(i10a))), max(max(abs(i00c), abs(i11a)), max(abs(i01b), abs(i10b)))), max(max(abs(i01c), abs(i11b)), max(abs(i10c), abs(i00d))))'
 
 .end

@@ -37,29 +37,29 @@ The rule does not reach sr16_tie_1. Its pfet drives HI with its gate on LO, and 
 
 ## GDI cells
 
-A p-substrate process has no free nfet body, so the GDI cells use the modified form, with every nfet body on VGND and every pfet body on VPWR. A pass device then passes one level badly, one threshold short of the rail and raised by the body effect: an nfet passes a degraded high and a pfet a degraded low. Each GDI or pass node that reaches a restorer must be degraded on one side only, over every input vector, and it drives nothing but its restorer. The restorer is an inverter whose switching point is skewed away from the degraded side, with a keeper that pulls the node to the full rail once the output has switched. The level budget of every such node is in the table at the end of this section.
+A p-substrate process has no free nfet body, so the GDI cells use the modified form, with every nfet body on VGND and every pfet body on VPWR. A pass device then passes one level badly, one threshold short of the rail and raised by the body effect: an nfet passes a degraded high and a pfet a degraded low. Each GDI or pass node that reaches a restorer must be degraded on one side only, over every input vector, and it drives nothing but its restorer. The restorer is an inverter, and a restoring pfet or nfet pulls the node to the full rail. That device must be on in every state in which the node would be degraded and off in every state in which the node is driven to the other rail. Where an input of the cell turns the device on in every state of the first kind and off in every state of the second, the device is gated by that input, so that the node never waits for the output (the full-swing GDI form). Otherwise it is gated by the output, as a keeper, and the restorer's switching point is skewed away from the degraded side. The level budget of every such node is in the table at the end of this section.
+
+Every swing bench prints the cell's supply current at each point where it judges a level, and a row of the project's own bounds it (`and2_1_supply` in `signoff/sr16.toml`, at most 1 uA). A restoring device on the wrong gate fights the pass path in some state, and a level test alone passes whenever the pass path wins.
 
 ### sr16_and2_1
 
 | device | function | W/L (um) |
 |---|---|---|
-| MPB, MNB | input inverter, bn = !B | 0.84/0.18, 1.8/0.16 |
+| MPB, MNB | input inverter, bn = !B | 0.42/0.18, 0.84/0.16 |
 | MPG | GDI pfet, G = A, P = VPWR | 0.64/0.18 |
-| MNG0, MNG1 | GDI pass nfet, G = A, N = bn | 2 x 1.8/0.16 |
-| MPR, MNR0, MNR1 | restorer, gdi to X | 1.26/0.18, 2 x 1.8/0.16 |
-| MPK | keeper, gate X, VPWR to gdi | 0.64/0.18 |
+| MNG | GDI pass nfet, G = A, N = bn | 0.84/0.16 |
+| MPK | restoring pfet, gate B, VPWR to gdi | 0.64/0.18 |
+| MPR, MNR | restorer, gdi to X | 1.26/0.18, 0.84/0.16 |
 
-The cell is a GDI cell with G = A, P = VPWR and N = !B, so its node gdi is !(A & B), and a restorer gives X = A & B. gdi is pulled fully high by MPG when A is low and fully low through the pass nfets when A and B are high. It is degraded only when A is high and B low, where the pass nfets bring it to about VDD less their threshold. The restorer's switching point is therefore skewed low, with strong nfets and a weaker pfet, and the keeper MPK finishes the high once X has fallen. The cell has 7 transistors (9 fingers), one more than the 6 of a CMOS NAND and inverter, and 20.0 um2 on 8 sites.
+The cell is a GDI cell with G = A, P = VPWR and N = !B, so its node gdi is !(A & B), and the restorer gives X = A & B. The pass nfet alone would leave gdi degraded at AB = 10, where it passes bn's high one threshold short of VPWR. MPK is gated by B, which is low at AB = 10 and high at AB = 11, the only state in which gdi is pulled low, so it pulls gdi to VPWR without ever fighting the pass path.
+
+With MPK on B the cell is, plainly, a CMOS NAND followed by an inverter. gdi is pulled up by MPG on A in parallel with MPK on B, and pulled down by the pass nfet on A in series with the input inverter's nfet on B, and the stack node between them is bn, which the inverter also drives high when B is low. gdi is therefore at a full rail in every state, and no current flows through the restorer once the inputs settle. The cell has 7 transistors, one more than the 6 of a CMOS NAND and inverter, and 15.01 um2 on 6 sites.
+
+The first drawing gated MPK by X, as a keeper that acts once X has fallen. At ss -40 C that keeper waited about 1.9 ns for a ratioed X, and 93 to 95 of 100 mismatch samples kept the swing over 2 ns vectors (DR-27). Gated by B, every sample keeps it at every condition of the pass-device study, so the pass nfet, the restorer and the input inverter no longer need the cold margin for which they were drawn 1.8 um wide. They were sized again for energy and area, with each delay no worse than the first drawing's, and the pass nfet is still drawn above the minimum width and length (DR-32). The study in [sizing.md](sizing.md) gives the figures that chose the sizes.
 
 The other assignments were not taken. The plain GDI AND (G = A, P = VGND, N = B) is degraded on both sides, and in the design review (DR-5) its pfet-passed low lay above its nfet-passed high at ss -40 C, so no restorer separates them. An AND with G = !A, P = B and N = VGND is degraded only low, but its low comes through a pfet, whose threshold at ss -40 C is higher than the nfet's, and it needs a second inverter after the restorer for the polarity of X.
 
-The degraded high is the design case. The pass-device study in [sizing.md](sizing.md) sweeps the pass nfets, the restorer skew and the keeper of the extracted cell at tt, at ss 100 C and at ss -40 C with 100 mismatch samples each, and its level budget is the table below. Every point of the study passes all 100 samples at tt and at ss 100 C. At ss -40 C the degraded level is only about 0.14 V above the restorer's switching point, so the restorer may leave X at a ratioed low until the keeper has pulled gdi up, and the yield there separates the points. Wider and shorter pass fingers and wider restorer nfets give the most samples that pass, and 1.8 um is the widest finger that the nfet row holds. The keeper is 0.64/0.18 um. A longer keeper restores gdi too slowly, and a keeper strong enough to hold gdi against the pass path is the planted fault strong_keeper, which the swing row and2_1_high catches.
-
-The study's own choice differs from the drawing in one device. It ranks the points by the samples that pass at ss -40 C, where a restorer pfet of 0.84/0.18 um passes 95 of 100 against 93 for the drawn 1.26/0.18 um. The cell keeps 1.26 um, because the restorer pfet is the only device that pulls X up into its load, and 0.84 um would take a third of that drive away for two samples of a condition that no row of the specification judges under mismatch. At ss -40 C the keeper takes 1.9 ns in the median sample to bring gdi to 90% of VDD, and in 43 of the 100 samples it has not done so when the 2 ns step ends, so the restorer draws static current for most of the step. In 7 of those samples X is still above 10% of VDD (up to 22%) when the step ends. The specification judges mismatch at ss 100 C, where every sample passes, and its stretch row at ss -40 C runs without mismatch and passes.
-
-The input inverter's nfet is drawn 1.8 um tall too, so that the pass path that pulls gdi low against the keeper is strong and the nfet row is one clean diffusion.
-
-The input inverter keeps B off every diffusion, and A drives only gates, so neither input's load changes with the other input. The characteriser still takes each pin's capacitance as the largest over its side states.
+The cell takes 6 sites, one more than the 5 that were the aim. gdi joins the pass nfet's drain, the shared drain of MPG and MPK and the restorer's gate, and bn joins the nfet diffusion to MPB. In one row of gates the bn wire from the nfets up to MPB lies between gdi and the restorer's gate, so 5 sites would need a met1 jumper, and the cell keeps every internal wire on li1. The input inverter keeps B off every diffusion, and A drives only gates, so neither input's load changes with the other input. The characteriser still takes each pin's capacitance as the largest over its side states. Every signal pin holds at least two access points (A two, B and X three each).
 
 <!-- begin level budget -->
 <!-- Generated by python -m soundrows.sizing.gdi (make studies); do not edit between these marks -->
