@@ -23,8 +23,11 @@ from soundrows.sidebyside import (
 from soundrows.sizing import SizingError
 from soundrows.sizing.kitpair import (
     ARCS,
+    FIRST_COMMIT,
+    FIRST_LEF,
     STATES,
     Arc,
+    committed_area,
     figures,
     main,
     measure,
@@ -43,8 +46,10 @@ KIT_LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 KIT_CELL = "sky130_fd_sc_hd__and2_1"
 KIT_NETLIST = ROOT / "build" / "extracted" / f"{KIT_CELL}.spice"
 
-# Stand-ins for the drawn sr16 cell: the schematic-level netlist and a LEF with its SIZE only
-STAND_IN = ["--netlist", str(CASES / "sr16_and2_1_schematic.spice"), "--lef", str(CASES / "sr16_and2_1.lef")]
+# Stand-ins for the drawn sr16 cell and its first drawing: the schematic-level netlist for both and a LEF
+# with the present SIZE only, while the first drawing's area still comes from its commit
+STAND_IN = ["--netlist", str(CASES / "sr16_and2_1_schematic.spice"), "--lef", str(CASES / "sr16_and2_1.lef"),
+            "--first-netlist", str(CASES / "sr16_and2_1_schematic.spice")]
 
 
 def arguments():
@@ -64,9 +69,21 @@ def arc(key):
 def test_output_is_read():
     results = read_output((CASES / "kitpair.out").read_text(), "case")
     print(results[("A_rise", "kit")])
+    assert len(results) == 3 * (len(ARCS) + len(STATES))
+    assert results[("A_rise", "kit")] == {"delay": 1.33032e-10, "slew": 7.42172e-11, "charge": -1.29533e-14,
+                                          "input": 2.92643e-15}
+    assert results[("leak_A1B1", "sr16")] == {"power": 2.72026e-11}
+    assert results[("B_fall", "first")]["delay"] == 2.39999e-10
+
+
+def test_output_of_two_cells_is_read_for_their_roles_only():
+    text = "".join(line for line in (CASES / "kitpair.out").read_text().splitlines(keepends=True)
+                   if " first " not in line)
+    results = read_output(text, "case", ("sr16", "kit"))
+    print(sorted({role for _, role in results}))
     assert len(results) == 2 * (len(ARCS) + len(STATES))
-    assert results[("A_rise", "kit")] == {"delay": 1.33031e-10, "slew": 7.42172e-11, "charge": -1.29533e-14}
-    assert results[("leak_A1B1", "sr16")] == {"power": 2.32739e-11}
+    with pytest.raises(SizingError, match="truncated: 8 of 24 results missing, first A_rise of first"):
+        read_output(text, "case")
 
 
 def test_energy_leaves_out_the_load_on_a_rising_output_only():
@@ -76,18 +93,26 @@ def test_energy_leaves_out_the_load_on_a_rising_output_only():
     print({key: value * 1e15 for key, value in found["own energy"].items()})
     assert found["energy"]["A_rise"] == pytest.approx(1.29533e-14 * 1.8)
     assert found["own energy"]["A_rise"] == pytest.approx(1.29533e-14 * 1.8 - swing)
-    assert found["own energy"]["A_fall"] == pytest.approx(7.02591e-15 * 1.8)
-    assert found["leakage"]["leak_A0B0"] == 2.7201e-12
+    assert found["own energy"]["A_fall"] == pytest.approx(7.02597e-15 * 1.8)
+    assert found["leakage"]["leak_A0B0"] == 2.72006e-12
+
+
+def test_input_capacitance_is_the_charge_into_the_pin_over_vdd():
+    conditions = bench()
+    found = figures(read_output((CASES / "kitpair.out").read_text(), "case"), "first", conditions)
+    print({key: value * 1e15 for key, value in found["input capacitance"].items()})
+    assert found["input capacitance"]["A_rise"] == pytest.approx(1.34694e-14 / 1.8)
+    assert found["input capacitance"]["A_fall"] == pytest.approx(1.34719e-14 / 1.8)
 
 
 @pytest.mark.parametrize("case, expected", [
-    ("kitpair_truncated.out", "truncated: 2 of 16 results missing, first leak_A1B1 of sr16"),
+    ("kitpair_truncated.out", "truncated: 3 of 24 results missing, first leak_A1B1 of sr16"),
     ("kitpair_no_end.out", "truncated: no end mark"),
     ("kitpair_garbled.out", "B_fall of kit: delay is not a number"),
     ("kitpair_empty_value.out", "A_fall of kit: delay is not a number"),
     ("kitpair_unreadable.out", "leak_A0B1 of kit: pow is not a number"),
     ("kitpair_failed_measure.out", "ngspice: Error: measure  d_A_fall_kit"),
-    ("kitpair_missing_figure.out", "A_rise of kit: printed \\['charge', 'delay'\\]"),
+    ("kitpair_missing_figure.out", "A_rise of kit: printed \\['charge', 'delay', 'input'\\]"),
     ("kitpair_twice.out", "A_rise of kit printed twice"),
     ("kitpair_unsettled.out", "B_rise: the sr16 output did not settle"),
     ("kitpair_wrong_level.out", "leak_A1B1: the sr16 output is not at the level"),
@@ -102,6 +127,13 @@ def test_zero_leakage_fails():
     results = read_output((CASES / "kitpair_zero_leakage.out").read_text(), "case")
     with pytest.raises(SizingError, match="kit A = 0, B = 0: leakage is 0 W, not positive") as error:
         figures(results, "kit", bench())
+    print(error.value)
+
+
+def test_no_charge_into_an_input_fails():
+    results = read_output((CASES / "kitpair_no_input_charge.out").read_text(), "case")
+    with pytest.raises(SizingError, match="first A rise: the input drew 0 C") as error:
+        figures(results, "first", bench())
     print(error.value)
 
 
@@ -131,6 +163,11 @@ def test_worst_of_equal_arcs_takes_the_first():
     ("--lef", "other_macro.lef", "other_macro.lef: no macro sr16_and2_1"),
     ("--netlist", "wrong_ports.spice", "wrong_ports.spice: sr16_and2_1 has ports A B VGND VNB VPB VPWR Y"),
     ("--kit-netlist", "no_such.spice", "no_such.spice: can't read the extracted netlist"),
+    ("--first-netlist", "no_such.spice", "no_such.spice: can't read the extracted netlist"),
+    ("--first-netlist", "first_truncated.spice", "first_truncated.spice: subcircuit sr16_and2_1 has no .ends"),
+    ("--first-netlist", "first_twice.spice", "first_twice.spice: defines sr16_and2_1 2 times, not once"),
+    ("--first-netlist", "first_unended.spice", "first_unended.spice: subcircuit sr16_and2_1 does not end"),
+    ("--first-netlist", "wrong_ports.spice", "wrong_ports.spice: sr16_and2_1 has ports A B VGND VNB VPB VPWR Y"),
 ])
 def test_missing_or_wrong_input_fails(option, value, expected, tmp_path, capsys):
     output = tmp_path / "and2_1.md"
@@ -141,6 +178,29 @@ def test_missing_or_wrong_input_fails(option, value, expected, tmp_path, capsys)
     assert code == 2
     assert expected in message
     assert not output.exists()
+
+
+@pytest.mark.parametrize("option, value, expected", [
+    ("--first-commit", "0000000", "no commit 0000000 (fatal: "),
+    ("--first-lef", "lef/no_such.lef", f"no file lef/no_such.lef at {FIRST_COMMIT} (fatal: "),
+    ("--first-lef", "lef/sr16_inv_2.lef", f"lef/sr16_inv_2.lef at {FIRST_COMMIT}: no macro sr16_and2_1"),
+])
+def test_missing_first_commit_or_lef_fails(option, value, expected, tmp_path, capsys):
+    output = tmp_path / "and2_1.md"
+    code = main(["--root", str(ROOT), *STAND_IN, option, value, "--work", str(tmp_path / "work"),
+                 "--output", str(output)])
+    message = capsys.readouterr().err
+    print(message)
+    assert code == 2
+    assert expected in message
+    assert not output.exists()
+
+
+def test_defaults_find_the_first_drawing():
+    defaults = parser().parse_args([])
+    print(defaults.first_netlist, defaults.first_commit, defaults.first_lef)
+    assert defaults.first_netlist == "build/first/sr16_and2_1.spice"
+    assert committed_area(ROOT, defaults.first_commit, defaults.first_lef, "sr16_and2_1") == (FIRST_COMMIT, 20.0192)
 
 
 def test_transient_just_past_the_step_limit_fails():
@@ -157,12 +217,35 @@ def test_transient_just_past_the_step_limit_fails():
 def test_deck_loads_one_section_and_gives_each_cell_its_own_supply():
     cells, ports, conditions, models = setup(arguments())
     deck = write_deck(cells, ports, conditions, models)
-    assert deck.splitlines()[0] == f"* sr16_and2_1 beside {KIT_CELL} at tt_025C_1v80"
+    assert deck.splitlines()[0] == f"* sr16_and2_1 and sr16_and2_1_first beside {KIT_CELL} at tt_025C_1v80"
     assert not re.search(r"^\.lib\b", deck, re.M | re.I)
     assert "set num_threads=1" in deck
-    assert f"x_kit a b 0 0 vpwr_kit vpwr_kit x_kit {KIT_CELL}" in deck
-    assert "x_sr16 a b 0 0 vpwr_sr16 vpwr_sr16 x_sr16 sr16_and2_1" in deck
+    assert f"x_kit a_kit b_kit 0 0 vpwr_kit vpwr_kit x_kit {KIT_CELL}" in deck
+    assert "x_sr16 a_sr16 b_sr16 0 0 vpwr_sr16 vpwr_sr16 x_sr16 sr16_and2_1" in deck
+    assert "v_a_kit a a_kit 0" in deck
     assert "c_kit x_kit 0 5e-15" in deck
+
+
+def test_deck_sets_three_cells_under_distinct_subcircuit_names():
+    cells, ports, conditions, models = setup(arguments())
+    deck = write_deck(cells, ports, conditions, models)
+    instances = re.findall(r"^x_(\w+) .* (\S+)$", deck, re.M)
+    defined = re.findall(r"^\.subckt\s+(\S+)", deck, re.M | re.I)
+    included = re.findall(r'^\.include "([^"]+\.spice)"', deck, re.M)
+    print(instances, defined, [Path(name).name for name in included][-2:])
+    assert instances == [("sr16", "sr16_and2_1"), ("first", "sr16_and2_1_first"), ("kit", KIT_CELL)]
+
+    # The first drawing is written out under its new name, the other two are included as they are
+    assert defined == ["sr16_and2_1_first"]
+    assert re.search(r"^\.ends sr16_and2_1_first$", deck, re.M)
+    assert [Path(name).name for name in included][-2:] == ["sr16_and2_1_schematic.spice", f"{KIT_CELL}.spice"]
+    assert deck.count("XMPK gdi X VPWR VPB") == 1
+
+    # Refuse a deck that would define one name twice
+    clash = [cells[0], dataclasses.replace(cells[1], subckt="sr16_and2_1"), cells[2]]
+    with pytest.raises(SizingError, match="define a subcircuit twice") as error:
+        write_deck(clash, ports, conditions, models)
+    print(error.value)
 
 
 # whole runs
@@ -178,15 +261,19 @@ def test_command_writes_the_table(tmp_path, capsys):
     first = document.splitlines()[0]
     assert first.startswith("<!-- Generated by python -m soundrows.sizing.kitpair --root ")
     assert re.search(r" on commit [0-9a-f]{7,}.*, from one ngspice run of [\d.]+ s wall and [\d.]+ s CPU", first)
-    assert f"| figure | sr16_and2_1 | {KIT_CELL} | ratio |" in document
-    assert "| area (um2) | 15.01 | 6.256 | 2.40 |" in document
-    assert len(re.findall(r"^\| worst (rise|fall) delay \(ps\) \| [\d.]+ \([AB]\) \| [\d.]+ \([AB]\) \|", document,
-                          re.M)) == 2
+    assert f"| figure | sr16_and2_1 | sr16_and2_1 first drawing ({FIRST_COMMIT}) | {KIT_CELL} | ratio | " \
+           "first drawing ratio |" in document
+    assert "| area (um2) | 15.01 | 20.02 | 6.256 | 2.40 | 3.20 |" in document
+    assert f"committed at {FIRST_COMMIT}" in document
+    assert "Both sr16 columns and the kit column are extracted netlists" in document
+    assert len(re.findall(r"^\| worst (rise|fall) delay \(ps\) (\| [\d.]+ \([AB]\) ){3}\|", document, re.M)) == 2
+    assert len(re.findall(r"^\| input capacitance, [AB] (rise|fall) \(fF\) (\| [\d.]+ ){5}\|$", document,
+                          re.M)) == 4
 
 
 @pytest.fixture(scope="module")
 def kit(tmp_path_factory):
-    """The kit cell's figures from one run with the sr16 stand-in beside it"""
+    """The kit cell's figures from one run with the sr16 stand-ins beside it"""
     assert KIT_NETLIST.is_file(), f"extract the kit cell first (signoff extract signoff/kitcells.toml {KIT_CELL})"
     cells, ports, conditions, models = setup(arguments())
     found, wall, cpu = measure(cells, ports, conditions, models, tmp_path_factory.mktemp("kitpair"))

@@ -1,9 +1,12 @@
-"""sr16_and2_1 beside sky130_fd_sc_hd__and2_1, from one ngspice run of both extracted cells"""
+"""sr16_and2_1 and its first drawing beside sky130_fd_sc_hd__and2_1, from one ngspice run of all three"""
 
 import argparse
 import os
+import re
 import shlex
+import subprocess
 import sys
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,11 +23,18 @@ from soundrows.sizing.devices import run_deck
 
 GENERATOR = "python -m soundrows.sizing.kitpair"
 PORTS = ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X")
-ROLES = ("sr16", "kit")
+INPUTS = ("A", "B")
+ROLES = ("sr16", "first", "kit")
+RATIO_HEADS = {"sr16": "ratio", "first": "first drawing ratio"}
 KIT_LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
-EDGE_FIGURES = ("delay", "slew", "charge")
+# Commit of the first drawing of sr16_and2_1 (eight sites, keeper gated by X), the same one
+# that make build/first/sr16_and2_1.spice rebuilds its netlist from
+FIRST_COMMIT = "a1ccf2d"
+FIRST_LEF = "lef/sr16_and2_1.lef"
+
+EDGE_FIGURES = ("delay", "slew", "charge", "input")
 LEAK_FIGURES = ("power",)
 
 
@@ -58,10 +68,16 @@ def state_key(state):
 
 @dataclass(frozen=True)
 class Cell:
+    """A cell as its column shows it, with the subcircuit name it takes in the deck"""
+
     role: str
     name: str
+    label: str
     netlist: Path
+    lef: str
     area: float
+    subckt: str
+    commit: str = ""
 
 
 @dataclass(frozen=True)
@@ -95,23 +111,79 @@ def read_area(lef, macro):
     return round(macros[macro].width * macros[macro].height, 6)
 
 
-def read_cell(role, name, netlist, lef):
-    netlist = Path(netlist)
+def git(root, failure, *arguments):
+    """Standard output of git ARGUMENTS in ROOT, or SizingError that gives FAILURE and git's message"""
     try:
-        ports = read_ports(netlist, name)
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise SizingError(f"{failure} (can't run git: {error.strerror})") from None
+    if result.returncode != 0:
+        message = result.stderr.strip().splitlines()
+        raise SizingError(f"{failure} ({message[-1] if message else f'git exited with {result.returncode}'})")
+    return result.stdout
+
+
+def committed_area(root, revision, lef, macro):
+    """Short hash of REVISION and the area of MACRO in the LEF file that it holds at LEF"""
+    short = git(root, f"{root}: no commit {revision}", "rev-parse", "--verify", "--short",
+                f"{revision}^{{commit}}").strip()
+    text = git(root, f"{root}: no file {lef} at {short}", "show", f"{short}:{lef}")
+
+    # Parse a copy, then name the commit instead of the copy in any message
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / Path(lef).name
+        copy.write_text(text)
+        try:
+            return short, read_area(copy, macro)
+        except SizingError as error:
+            raise SizingError(str(error).replace(str(copy), f"{lef} at {short}")) from None
+
+
+def cell_ports(cell):
+    """Port order of CELL in its extracted netlist, which must also rename cleanly where asked"""
+    try:
+        ports = read_ports(cell.netlist, cell.name)
     except CharError as error:
         raise SizingError(str(error)) from None
     if sorted(ports) != sorted(PORTS):
-        raise SizingError(f"{netlist}: {name} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    return Cell(role, name, netlist, read_area(lef, name)), ports
+        raise SizingError(f"{cell.netlist}: {cell.name} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    definition(cell)
+    return ports
+
+
+def renamed(netlist, name, new):
+    """Lines of the subcircuit NAME in NETLIST, from its .subckt line to its .ends line, called NEW"""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"{netlist}: can't read the extracted netlist: {error}") from None
+    opening = re.compile(rf"\.subckt\s+{re.escape(name)}(\s.*)$", re.I)
+    starts = [i for i, line in enumerate(lines) if opening.match(line)]
+    if len(starts) != 1:
+        raise SizingError(f"{netlist}: defines {name} {len(starts)} times, not once")
+
+    # Copy the subcircuit alone, because a .end or an .include beside it would break the deck
+    first = starts[0]
+    ends = [i for i in range(first + 1, len(lines)) if re.match(r"\.(ends|subckt)\b", lines[i], re.I)]
+    if not ends or not re.match(rf"\.ends(\s+{re.escape(name)})?\s*$", lines[ends[0]], re.I):
+        raise SizingError(f"{netlist}: subcircuit {name} does not end with .ends before anything else begins")
+    return [f".subckt {new}{opening.match(lines[first]).group(1)}", *lines[first + 1:ends[0]], f".ends {new}"]
+
+
+def definition(cell):
+    """Deck lines that define the subcircuit of CELL under its name in the deck"""
+    if cell.subckt == cell.name:
+        return [f".include \"{cell.netlist.resolve()}\""]
+    lines = renamed(cell.netlist, cell.name, cell.subckt)
+    return [f"* {cell.netlist.resolve()}, {cell.name} renamed {cell.subckt}", *lines]
 
 
 # Deck
 
 def node(port, role):
-    """Circuit node of a port: inputs shared, each cell on its own supply and output"""
-    return {"A": "a", "B": "b", "VGND": "0", "VNB": "0", "VPWR": f"vpwr_{role}", "VPB": f"vpwr_{role}",
-            "X": f"x_{role}"}[port]
+    """Circuit node of a port: each cell on its own input sense sources, supply and output"""
+    return {"A": f"a_{role}", "B": f"b_{role}", "VGND": "0", "VNB": "0", "VPWR": f"vpwr_{role}",
+            "VPB": f"vpwr_{role}", "X": f"x_{role}"}[port]
 
 
 def level(value, vdd):
@@ -127,7 +199,7 @@ def settled(vector, value, bench):
     return f"abs({vector} - {level(value, bench.vdd)}) < {tolerance}"
 
 
-def edge_commands(arc, bench):
+def edge_commands(arc, bench, roles):
     settings = bench.settings
     vdd = bench.vdd
     ramp = settings.ramp(bench.slew)
@@ -146,7 +218,7 @@ def edge_commands(arc, bench):
         hold(arc.side, 1, vdd),
         f"tran {number(step)} {number(bench.stop)} 0 {number(step)}",
     ]
-    for role in ROLES:
+    for role in roles:
         out = f"x_{role}"
         tag = f"{arc.key}_{role}"
         lines += [
@@ -154,7 +226,8 @@ def edge_commands(arc, bench):
             f"  meas tran d_{tag} trig v({arc.pin.lower()}) val={half} {sense}=1 targ v({out}) val={half} {sense}=LAST",
             f"  meas tran s_{tag} trig v({out}) val={first} {sense}=LAST targ v({out}) val={second} {sense}=LAST",
             f"  meas tran q_{tag} integ i(v_vpwr_{role}) from=0 to={number(bench.stop)}",
-            f"  echo \"{MARK} {arc.key} {role} delay=$&d_{tag} slew=$&s_{tag} charge=$&q_{tag}\"",
+            f"  meas tran p_{tag} integ i(v_{arc.pin.lower()}_{role}) from=0 to={number(bench.stop)}",
+            f"  echo \"{MARK} {arc.key} {role} delay=$&d_{tag} slew=$&s_{tag} charge=$&q_{tag} input=$&p_{tag}\"",
             "else",
             f"  echo \"{MARK} {arc.key} {role} unsettled\"",
             "end",
@@ -162,11 +235,11 @@ def edge_commands(arc, bench):
     return lines + ["destroy all"]
 
 
-def leak_commands(state, bench):
+def leak_commands(state, bench, roles):
     vdd = bench.vdd
     key = state_key(state)
     lines = [f"* A = {state[0]}, B = {state[1]}", hold("A", state[0], vdd), hold("B", state[1], vdd), "op"]
-    for role in ROLES:
+    for role in roles:
         lines += [
             f"if {settled(f'v(x_{role})', state[0] & state[1], bench)}",
             f"  let p_{role} = -{number(vdd)} * i(v_vpwr_{role})",
@@ -179,7 +252,7 @@ def leak_commands(state, bench):
 
 
 def write_deck(cells, ports, bench, models):
-    """Deck of both cells side by side, each on its own supply and load, driven by the same inputs"""
+    """Deck of the cells side by side, each on its own supply and load, driven by the same inputs"""
     settings = bench.settings
     steps = bench.stop / settings.step(bench.slew)
     if steps > settings.max_steps:
@@ -187,12 +260,18 @@ def write_deck(cells, ports, bench, models):
     if bench.stop <= settings.start + settings.ramp(bench.slew):
         raise SizingError(f"the stop time {bench.stop:g} s ends before the input ramp")
 
-    lines = [f"* {cells[0].name} beside {cells[1].name} at {bench.corner.name}"]
+    names = [cell.subckt for cell in cells]
+    if len(set(names)) != len(names):
+        raise SizingError(f"the deck would define a subcircuit twice ({' '.join(names)})")
+
+    lines = [f"* {' and '.join(cell.subckt for cell in cells[:-1])} beside {cells[-1].subckt} "
+             f"at {bench.corner.name}"]
     try:
         lines += model_lines(models, bench.corner.process)
     except CharError as error:
         raise SizingError(str(error)) from None
-    lines += [f".include \"{cell.netlist.resolve()}\"" for cell in cells]
+    for cell in cells:
+        lines += definition(cell)
     lines += [
         f".temp {number(bench.corner.temp)}",
         f".option gmin={number(settings.gmin)}",
@@ -201,31 +280,33 @@ def write_deck(cells, ports, bench, models):
         "v_b b 0 pulse(0 0 0 1p 1p 1 2)",
     ]
     for cell, order in zip(cells, ports):
+        lines += [f"v_{pin.lower()}_{cell.role} {pin.lower()} {node(pin, cell.role)} 0" for pin in INPUTS]
         lines += [
             f"v_vpwr_{cell.role} vpwr_{cell.role} 0 {number(bench.vdd)}",
-            f"x_{cell.role} {' '.join(node(port, cell.role) for port in order)} {cell.name}",
+            f"x_{cell.role} {' '.join(node(port, cell.role) for port in order)} {cell.subckt}",
             f"c_{cell.role} x_{cell.role} 0 {number(bench.load)}",
         ]
 
+    roles = [cell.role for cell in cells]
     lines += ["", ".control", "set num_threads=1", ""]
     for arc in ARCS:
-        lines += edge_commands(arc, bench) + [""]
+        lines += edge_commands(arc, bench, roles) + [""]
     for state in STATES:
-        lines += leak_commands(state, bench) + [""]
+        lines += leak_commands(state, bench, roles) + [""]
     lines += [f"echo \"{DONE}\"", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # Output
 
-def read_output(text, label):
-    """{(point, role): {figure: value}} of every arc and leakage state of both cells, or SizingError"""
+def read_output(text, label, roles=ROLES):
+    """{(point, role): {figure: value}} of every arc and leakage state of the cells of ROLES, or SizingError"""
     lines, done = marked_lines(text, label, SizingError)
     expected = {arc.key: EDGE_FIGURES for arc in ARCS} | {state_key(state): LEAK_FIGURES for state in STATES}
     results = {}
     for line in lines:
         words = line.split()
-        if len(words) < 4 or words[1] not in expected or words[2] not in ROLES:
+        if len(words) < 4 or words[1] not in expected or words[2] not in roles:
             raise SizingError(f"{label}: can't read {line.strip()!r}")
         key = (words[1], words[2])
         if key in results:
@@ -246,10 +327,10 @@ def read_output(text, label):
                               f"not {sorted(expected[key[0]])}")
         results[key] = figures
 
-    missing = [(point, role) for point in expected for role in ROLES if (point, role) not in results]
+    missing = [(point, role) for point in expected for role in roles if (point, role) not in results]
     if missing:
-        raise SizingError(f"{label}: output is truncated: {len(missing)} of {2 * len(expected)} results missing, "
-                          f"first {missing[0][0]} of {missing[0][1]}")
+        raise SizingError(f"{label}: output is truncated: {len(missing)} of {len(roles) * len(expected)} results "
+                          f"missing, first {missing[0][0]} of {missing[0][1]}")
     if not done:
         raise SizingError(f"{label}: output is truncated: no end mark")
     return results
@@ -258,8 +339,8 @@ def read_output(text, label):
 # Figures
 
 def figures(results, role, bench):
-    """Delay, slew, energy and leakage of one cell in SI units, keyed by arc or state"""
-    found = {"delay": {}, "slew": {}, "energy": {}, "own energy": {}, "leakage": {}}
+    """Input capacitance, delay, slew, energy and leakage of one cell in SI units, keyed by arc or state"""
+    found = {"input capacitance": {}, "delay": {}, "slew": {}, "energy": {}, "own energy": {}, "leakage": {}}
     swing_energy = bench.load * bench.vdd ** 2
     for arc in ARCS:
         values = results[(arc.key, role)]
@@ -267,6 +348,13 @@ def figures(results, role, bench):
             if values[name] <= 0:
                 raise SizingError(f"{role} {arc.label}: {name} is {values[name]:g} s, not positive")
             found[name][arc.key] = values[name]
+
+        # Take the charge into the pin on a falling input with its sign turned
+        capacitance = values["input"] / bench.vdd * (1 if arc.rising else -1)
+        if capacitance <= 0:
+            raise SizingError(f"{role} {arc.label}: the input drew {values['input']:g} C, so its capacitance "
+                              f"is not positive")
+        found["input capacitance"][arc.key] = capacitance
 
         # Take the charge into the source's positive node as drawn from it
         energy = -values["charge"] * bench.vdd
@@ -293,7 +381,8 @@ def rows(found):
     def row(label, name, key, scale):
         return label, {role: found[role][name][key] * scale for role in found}, {}
 
-    listed = [row(f"delay, {arc.label} (ps)", "delay", arc.key, 1e12) for arc in ARCS]
+    listed = [row(f"input capacitance, {arc.label} (fF)", "input capacitance", arc.key, 1e15) for arc in ARCS]
+    listed += [row(f"delay, {arc.label} (ps)", "delay", arc.key, 1e12) for arc in ARCS]
     for rising, sense in ((True, "rise"), (False, "fall")):
         arcs = [arc for arc in ARCS if arc.rising == rising]
         picks = {role: worst(found[role]["delay"], arcs) for role in found}
@@ -308,44 +397,69 @@ def rows(found):
 
 
 def table(cells, found):
-    roles = [cell.role for cell in cells]
-    lines = [f"| figure | {cells[0].name} | {cells[1].name} | ratio |", "|---|---:|---:|---:|"]
+    """Rows of every cell's figures, then the ratio of each sr16 cell's figure to the kit cell's"""
+    *ours, reference = cells
+    heads = [cell.label for cell in cells] + [RATIO_HEADS[cell.role] for cell in ours]
+    lines = [f"| figure | {' | '.join(heads)} |", "|---|" + "---:|" * len(heads)]
     areas = {cell.role: cell.area for cell in cells}
     for label, values, arcs in [("area (um2)", areas, {})] + rows(found):
-        shown = [f"{values[role]:.4g}" + (f" ({arcs[role].pin})" if role in arcs else "") for role in roles]
-        first, second = (values[role] for role in roles)
-        ratio = f"{first / second:.2f}" if second > 0 else "n/a"
-        lines.append(f"| {label} | {shown[0]} | {shown[1]} | {ratio} |")
+        shown = [f"{values[cell.role]:.4g}" + (f" ({arcs[cell.role].pin})" if cell.role in arcs else "")
+                 for cell in cells]
+        base = values[reference.role]
+        shown += [f"{values[cell.role] / base:.2f}" if base > 0 else "n/a" for cell in ours]
+        lines.append(f"| {label} | {' | '.join(shown)} |")
     return lines
 
 
-def document(cells, bench, found, command, made_on, wall, cpu):
-    own, kit = cells
+def relative(path, root):
+    path = Path(path)
+    if path.resolve().is_relative_to(Path(root).resolve()):
+        return str(path.resolve().relative_to(Path(root).resolve()))
+    return str(path)
+
+
+def document(cells, bench, found, command, made_on, wall, cpu, root):
+    own, first, kit = cells
     corner = bench.corner
+    settings = bench.settings
     return "\n".join([
         f"<!-- Generated by {command} on commit {made_on}, from one ngspice run of {wall:.1f} s wall "
         f"and {cpu:.1f} s CPU. Do not edit. -->",
         "",
         f"# {own.name} beside {kit.name}",
         "",
-        f"The table sets {own.name} beside the kit's {kit.name} at {corner.name} ({corner.process}, "
-        f"{corner.vdd:g} V, {corner.temp:g} C). Both cells are the netlists that `signoff extract` writes "
-        f"({own.netlist.name} and {kit.netlist.name}), and they are placed side by side in one ngspice deck "
-        f"with the kit's {corner.process} models. The same inputs drive both cells with a straight ramp of "
-        f"{bench.slew * 1e12:g} ps from {bench.settings.slew_low_pct:g}% to {bench.settings.slew_high_pct:g}%, "
-        f"and each output is loaded with {bench.load * 1e15:g} fF.",
+        f"The table sets {own.name} as drawn now and its first drawing beside the kit's {kit.name} at "
+        f"{corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C). Both sr16 columns and the kit "
+        "column are extracted netlists that `signoff extract` writes, and the three cells are placed side by "
+        f"side in one ngspice deck with the kit's {corner.process} models.",
         "",
-        "Each arc ramps one input while the other is held high. A delay runs from 50% of the input to 50% of X, "
-        f"and the output slew from {bench.settings.slew_low_pct:g}% to {bench.settings.slew_high_pct:g}% of X. "
-        "The worst rise and fall rows give in parentheses the input that sets them in each cell.",
+        f"The present cell is {relative(own.netlist, root)}, and its area comes from {own.lef}. The first "
+        f"drawing is the cell as committed at {first.commit}, rebuilt from that commit and extracted the same way "
+        f"into {relative(first.netlist, root)}, and its area comes from {first.lef} at {first.commit}. Both sr16 "
+        f"netlists define {own.name}, so the first drawing's subcircuit is renamed {first.subckt} in the deck. "
+        f"The kit cell is {relative(kit.netlist, root)}.",
+        "",
+        f"The same inputs drive all three cells with a straight ramp of {bench.slew * 1e12:g} ps from "
+        f"{settings.slew_low_pct:g}% to {settings.slew_high_pct:g}%, and each output is loaded with "
+        f"{bench.load * 1e15:g} fF. Each arc ramps one input while the other is held high. A delay runs from 50% "
+        f"of the input to 50% of X, and the output slew from {settings.slew_low_pct:g}% to "
+        f"{settings.slew_high_pct:g}% of X. The worst rise and fall rows give in parentheses the input that sets "
+        "them in each cell.",
+        "",
+        "Each cell takes A and B through its own zero-volt source. The input capacitance of an arc is the "
+        "charge that flows into the pin over the edge, divided by VDD. Because X switches on every arc, this "
+        "includes the charge that the output couples back into the pin at the ramp and load above. The "
+        "characteriser takes the same charge over VDD, but with the output unloaded and a ramp of "
+        f"{settings.capacitance_slew * 1e12:g} ps, so its Liberty values can differ.",
         "",
         "The total energy of an edge is the charge that the cell draws from its own VPWR source over the edge, "
         "times VDD. The own energy leaves out the load's C V^2 on a rising output, so it is what the cell "
         "spends in itself. Leakage is the static power drawn from VPWR at an operating point in each input "
-        f"state, with gmin at {bench.settings.gmin:g} S. Area is the LEF SIZE.",
+        f"state, with gmin at {settings.gmin:g} S. Area is the LEF SIZE.",
         "",
         f"The kit cell's pfets are pfet_01v8_hvt, which sr16 does not use, and its row is half as tall. "
-        f"The ratio is the {own.name} figure over the {kit.name} figure.",
+        f"The ratio is the {own.name} figure over the {kit.name} figure, and the first drawing ratio is the "
+        "first drawing's figure over the same kit figure.",
         "",
         *table(cells, found),
         "",
@@ -355,7 +469,7 @@ def document(cells, bench, found, command, made_on, wall, cpu):
 # Command
 
 def measure(cells, ports, bench, models, folder):
-    """Figures of both cells from one ngspice run in FOLDER, with its wall and CPU seconds"""
+    """Figures of every cell from one ngspice run in FOLDER, with its wall and CPU seconds"""
     label = f"kitpair/{bench.corner.name}"
     deck = write_deck(cells, ports, bench, models)
     start_wall = time.monotonic()
@@ -363,7 +477,7 @@ def measure(cells, ports, bench, models, folder):
     text = run_deck(deck, folder, "kitpair", label)
     wall = time.monotonic() - start_wall
     cpu = cpu_seconds() - start_cpu
-    results = read_output(text, label)
+    results = read_output(text, label, [cell.role for cell in cells])
     return {cell.role: figures(results, cell.role, bench) for cell in cells}, wall, cpu
 
 
@@ -379,12 +493,18 @@ def corner_named(path, name):
 
 
 def parser():
-    found = argparse.ArgumentParser(prog=GENERATOR, description="Set sr16_and2_1 beside sky130_fd_sc_hd__and2_1 "
-                                    "from one ngspice run of both extracted cells.")
+    found = argparse.ArgumentParser(prog=GENERATOR, description="Set sr16_and2_1 and its first drawing beside "
+                                    "sky130_fd_sc_hd__and2_1 from one ngspice run of all three extracted cells.")
     found.add_argument("--root", default=".", help="project root (default: .)")
     found.add_argument("--cell", default="sr16_and2_1")
     found.add_argument("--netlist", default="build/extracted/sr16_and2_1.spice")
     found.add_argument("--lef", default="lef/sr16_and2_1.lef")
+    found.add_argument("--first-netlist", default="build/first/sr16_and2_1.spice",
+                       help="extracted netlist of the first drawing (default: build/first/sr16_and2_1.spice)")
+    found.add_argument("--first-commit", default=FIRST_COMMIT,
+                       help=f"commit that holds the first drawing's LEF (default: {FIRST_COMMIT})")
+    found.add_argument("--first-lef", default=FIRST_LEF,
+                       help=f"path of the first drawing's LEF in that commit (default: {FIRST_LEF})")
     found.add_argument("--kit-cell", default="sky130_fd_sc_hd__and2_1")
     found.add_argument("--kit-netlist", default="build/extracted/sky130_fd_sc_hd__and2_1.spice")
     found.add_argument("--kit-lef", default=KIT_LEF)
@@ -401,18 +521,26 @@ def parser():
 
 
 def setup(arguments):
-    """Both cells, their port orders, the bench and the model library that ARGUMENTS name"""
+    """The three cells, their port orders, the bench and the model library that ARGUMENTS name"""
     root = Path(arguments.root)
-    own, own_ports = read_cell("sr16", arguments.cell, root / expand(arguments.netlist), root / expand(arguments.lef))
-    kit, kit_ports = read_cell("kit", arguments.kit_cell, root / expand(arguments.kit_netlist),
-                               root / expand(arguments.kit_lef))
+    name = arguments.cell
+    own = Cell("sr16", name, name, root / expand(arguments.netlist), arguments.lef,
+               read_area(root / expand(arguments.lef), name), name)
+    short, first_area = committed_area(root, arguments.first_commit, arguments.first_lef, name)
+    first = Cell("first", name, f"{name} first drawing ({short})", root / expand(arguments.first_netlist),
+                 arguments.first_lef, first_area, f"{name}_first", short)
+    kit_lef = expand(arguments.kit_lef)
+    kit = Cell("kit", arguments.kit_cell, arguments.kit_cell, root / expand(arguments.kit_netlist), str(kit_lef),
+               read_area(root / kit_lef, arguments.kit_cell), arguments.kit_cell)
+    cells = (own, first, kit)
+    ports = tuple(cell_ports(cell) for cell in cells)
     try:
         settings = read_settings(root / arguments.settings)
     except CharError as error:
         raise SizingError(str(error)) from None
     bench = Bench(corner_named(root / arguments.limits, arguments.corner), settings,
                   arguments.slew_ps * 1e-12, arguments.load_ff * 1e-15, arguments.stop_ps * 1e-12)
-    return (own, kit), (own_ports, kit_ports), bench, expand(arguments.models)
+    return cells, ports, bench, expand(arguments.models)
 
 
 def main(argv=None):
@@ -429,10 +557,11 @@ def main(argv=None):
     try:
         cells, ports, bench, models = setup(arguments)
         made_on = commit(root, leave_out=leave_out)
-        print(f"kitpair: {cells[0].name} and {cells[1].name} at {bench.corner.name} in {arguments.work}", flush=True)
+        print(f"kitpair: {', '.join(cell.label for cell in cells)} at {bench.corner.name} in {arguments.work}",
+              flush=True)
         found, wall, cpu = measure(cells, ports, bench, models, root / arguments.work)
         print(f"kitpair: ngspice took {wall:.1f} s wall and {cpu:.1f} s CPU", flush=True)
-        text = document(cells, bench, found, command, made_on, wall, cpu)
+        text = document(cells, bench, found, command, made_on, wall, cpu, root)
     except (SizingError, ProvenanceError) as error:
         print(f"kitpair: {error}", file=sys.stderr, flush=True)
         return 2
