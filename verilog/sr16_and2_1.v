@@ -19,8 +19,8 @@ module sr16_and2_1 (
     assign X = A & B;
 
     specify
-        (A +=> X) = (0.1642, 0.2215);
-        (B +=> X) = (0.1827, 0.2888);
+        (A +=> X) = (0.1557, 0.1940);
+        (B +=> X) = (0.1599, 0.1849);
     endspecify
 
 endmodule
