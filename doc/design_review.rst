@@ -1,7 +1,7 @@
 Design review
 =============
 
-:Findings: DR-1 to DR-26, DR-28 to DR-30, DR-34 to DR-36
+:Findings: DR-1 to DR-30, DR-32 to DR-36
 
 The design review of the sr16 architecture, with its later rounds, numbers its findings
 from DR-1 on, and each finding was fixed in the architecture itself. The table below
@@ -355,6 +355,21 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - ``make studies``, whose run and commit ``doc/sizing.md`` names,
        ``doc/circuits.md``, ``tests/test_sizing.py``,
        ``tests/test_char.py::test_runs_start_up_as_the_kit_does``
+   * - DR-27
+     - sr16_and2_1 as first drawn, its keeper gated by X, at ss -40 C and 1.6 V with 2 ns
+       vectors and 100 mismatch samples: 93 keep the swing, X stays at up to 22% of VDD
+       at the end of a step, and the keeper takes about 1.9 ns to restore gdi while the
+       restorer draws static current.
+     - high
+     - The restoring pfet is gated by B, which turns it on at AB = 10, where the pass nfet
+       leaves gdi degraded, and off at AB = 11, where gdi is pulled low, so gdi never
+       waits for X (the full-swing GDI form, rule 2 of the architecture's Circuits
+       section). The pass-device study compares the pfet gated by X and by B on the
+       first drawing and on the cell as drawn now, at tt, ss 100 C and ss -40 C with 100
+       mismatch samples each. ``doc/circuits.md`` states the form.
+     - ``make studies``, whose run and commit ``doc/sizing.md`` names,
+       ``doc/circuits.md``, the rows and2_1_mismatch and and2_1_high_cold in signoff's
+       spec check, ``tests/faults/strong_keeper.patch`` in signoff's faults check
    * - DR-28
      - sky130_fd_sc_hd__sdfrtp_2, whose psdm starts at the stated 1.355 um at both cell
        edges and is notched up to 1.935 um only inside the cell. A wells check that takes
@@ -404,6 +419,37 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - ``tests/test_qa_grid.py``,
        ``tests/test_qa_kits.py::test_pin_with_no_track_crossing``, the planted fault
        pin_off_track in signoff's faults check
+   * - DR-32
+     - With the restoring pfet on B, gdi is pulled up by MPG on A in parallel with that
+       pfet and pulled down by the pass nfet on A in series with the inverter's nfet on
+       B. Every size then keeps the swing in every sample, so a study that sizes for
+       energy alone drives the pass nfet to the minimum width and length.
+     - medium
+     - The study sizes the pass nfet, the restorer and the input inverter again for
+       energy and area, with each delay no worse than the first drawing's, and offers the
+       pass nfet only widths and lengths above the minimum, ranked by the energy and by
+       the spread of the delay under mismatch at ss -40 C. ``doc/circuits.md`` says
+       plainly that the cell is a CMOS NAND, whose stack node the input inverter also
+       drives, followed by an inverter.
+     - ``make studies``, whose run and commit ``doc/sizing.md`` names,
+       ``doc/circuits.md``, ``tests/test_sizing_gdi.py``
+   * - DR-33
+     - A restoring pfet gated by bn is on at AB = 11 and fights the pass path, and one
+       gated by A is off exactly where gdi is degraded. The first sr16_and2_1 passed its
+       nominal walk at ss -40 C with X at 0.08% of VDD while drawing 11 uA.
+     - high
+     - The restoring device is on in every state in which the node would be degraded and
+       off in every state in which it is driven to the other rail (``doc/circuits.md``).
+       The swing bench prints the cell's supply current at each judge point, from a
+       supply of its own, and the project's own rows and2_1_supply and
+       and2_1_supply_cold bound its largest value at 1 uA. The planted fault
+       restorer_wrong_gate gates the restoring pfet by bn, and signoff's faults check saw
+       and2_1_supply read 50 to 114 uA under it on commit 1f05a96. strong_keeper adds an
+       X-gated keeper to the full-swing cell, and and2_1_high reads X at 0.0006% of VDD
+       at AB = 11 under it.
+     - ``benches/swing_and2_1.sp``, the rows and2_1_supply and and2_1_supply_cold in
+       signoff's spec check, ``tests/faults/restorer_wrong_gate.patch`` and
+       ``tests/faults/strong_keeper.patch`` in signoff's faults check
    * - DR-34
      - licon also lands on diffusion, and a diffusion runs unbroken under its gate, so a
        net that follows every conducting layer joins sr16_inv_2's Y to the nfet's drain,
