@@ -19,8 +19,8 @@ module sr16_and2_1 (
     assign X = A & B;
 
     specify
-        (A +=> X) = (0.1557, 0.1940);
-        (B +=> X) = (0.1599, 0.1849);
+        (A +=> X) = (0.1696, 0.1882);
+        (B +=> X) = (0.1742, 0.1803);
     endspecify
 
 endmodule

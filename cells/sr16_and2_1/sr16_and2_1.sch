@@ -132,7 +132,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 900 -260 0 0 {name=MPR
-W=1.26
+W=1.0
 L=0.18
 nf=1
 mult=1

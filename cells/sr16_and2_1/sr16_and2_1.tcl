@@ -16,7 +16,7 @@ sr16::rect ndiffc 2.205 0.44 2.375 1.12
 
 # pfets. The input inverter's pfet (0.42) sits low in the well under the B gate. The
 # restoring pfet (B) and the GDI pfet (A), 0.64 each, share gdi below the VPWR rail, and
-# the restorer pfet (1.26) has a diffusion of its own.
+# the restorer pfet (1.0) has a diffusion of its own.
 sr16::rect pdiff 0.205 2.68 0.915 3.10
 sr16::rect pdiffc 0.245 2.76 0.415 3.02
 sr16::rect pdiffc 0.705 2.76 0.875 3.02
@@ -24,9 +24,9 @@ sr16::rect pdiff 0.205 4.56 1.375 5.20
 sr16::rect pdiffc 0.245 4.64 0.415 5.12
 sr16::rect pdiffc 0.705 4.64 0.875 5.10
 sr16::rect pdiffc 1.165 4.64 1.335 5.12
-sr16::rect pdiff 1.705 3.94 2.415 5.20
-sr16::rect pdiffc 1.745 4.02 1.915 5.10
-sr16::rect pdiffc 2.205 4.02 2.375 5.12
+sr16::rect pdiff 1.705 4.20 2.415 5.20
+sr16::rect pdiffc 1.745 4.28 1.915 5.10
+sr16::rect pdiffc 2.205 4.28 2.375 5.12
 
 # B gate through all three of its devices, contacted to the left between the wells
 sr16::rect poly 0.48 0.23 0.64 2.50
@@ -54,7 +54,7 @@ sr16::rect locali 0.245 0 0.415 1.20
 sr16::rect locali 2.205 0 2.375 1.20
 sr16::rect locali 0.245 2.68 0.415 5.44
 sr16::rect locali 1.165 4.56 1.335 5.44
-sr16::rect locali 2.205 3.94 2.375 5.44
+sr16::rect locali 2.205 4.20 2.375 5.44
 
 # bn: inverter and pass nfet to the inverter's pfet
 sr16::rect locali 0.705 0.36 0.875 3.10
