@@ -197,11 +197,12 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        and a narrow command. The five QA faults of step 1 rebuild only the patched
        cell's views, or nothing where the patch is to a committed LEF, and run one QA
        check on that cell. signoff's faults check took 13 s for all five in CI's
-       ``signoff run signoff/sr16.toml`` on commit dc5810f. The swing fault strong_keeper
-       rebuilds only sr16_and2_1's GDS and runs one spec row, and the six faults took 18 s
-       on commit cb84316. The device-length study and the pass-device study of
-       sr16_and2_1 run in ``make studies``, the latter with ten copies of the cell a deck,
-       in 966 s and 7,685 CPU-s on 8 cores on commit 8a5f264.
+       ``signoff run signoff/sr16.toml`` on commit dc5810f. The swing faults strong_keeper
+       and restorer_wrong_gate each rebuild only sr16_and2_1's GDS and run one spec row,
+       and the seven faults took 22 s in CI's signoff run on commit 432a2b5. The
+       device-length study and the pass-device study of sr16_and2_1 run in
+       ``make studies``, the latter with ten copies of the cell a deck, in 942 s and
+       7,402 CPU-s on 8 cores for 1,600 runs on commit b1764de.
      - signoff's faults check in CI's ``signoff run signoff/sr16.toml``,
        ``brief:study:*``, ``brief:fault:*``
    * - DR-15
@@ -443,10 +444,10 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        The swing bench prints the cell's supply current at each judge point, from a
        supply of its own, and the project's own rows and2_1_supply and
        and2_1_supply_cold bound its largest value at 1 uA. The planted fault
-       restorer_wrong_gate gates the restoring pfet by bn, and signoff's faults check saw
-       and2_1_supply read 50 to 114 uA under it on commit 1f05a96. strong_keeper adds an
-       X-gated keeper to the full-swing cell, and and2_1_high reads X at 0.0006% of VDD
-       at AB = 11 under it.
+       restorer_wrong_gate gates the restoring pfet by bn, and in CI's signoff run on
+       commit 432a2b5 the faults check saw and2_1_supply read 50 to 114 uA under it.
+       strong_keeper adds an X-gated keeper to the full-swing cell, and and2_1_high read
+       X at 0.0006% of VDD at AB = 11 under it.
      - ``benches/swing_and2_1.sp``, the rows and2_1_supply and and2_1_supply_cold in
        signoff's spec check, ``tests/faults/restorer_wrong_gate.patch`` and
        ``tests/faults/strong_keeper.patch`` in signoff's faults check
