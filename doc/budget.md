@@ -81,7 +81,7 @@ The spec check holds nothing but the 103 runs of `swing_and2_1`, so the 100 samp
 
 The characterise stage of that CI run took 25.3 s and 139 CPU-s for three cells, of which sr16_and2_1's six sweeps and three base runs took 118 CPU-s (98 transients a sweep at about 0.2 CPU-s each).
 
-sr16_and2_1 was then redrawn in the full-swing form, with 7 transistors in place of 9 fingers. In the CI run of commit 432a2b5 the characterise stage took 17.8 s and 85.6 CPU-s, and the signoff stage 40.0 s and 169 CPU-s. Its spec check now also runs the rows and2_1_supply and and2_1_supply_cold, which read the same runs of `swing_and2_1` as the level rows, and its faults check, with restorer_wrong_gate as a seventh fault, took 22 s. These runs were not repeated under `taskset -c 0,1`.
+sr16_and2_1 was then redrawn in the full-swing form, with 7 transistors in place of 9 fingers. In the CI run of commit 432a2b5 the characterise stage took 17.8 s and 85.6 CPU-s, and the signoff stage 40.0 s and 169 CPU-s. Its spec check now also judges the rows and2_1_supply and and2_1_supply_cold, which read the runs of `swing_and2_1` that the level rows read and one more at ff_n40C_1v95, 104 runs in all, and its faults check, with restorer_wrong_gate as a seventh fault, took 22 s. These runs were not repeated under `taskset -c 0,1`.
 
 The pass-device study of sr16_and2_1, which `make studies` runs outside CI, took 942 s of wall time and 7,402 CPU-s on 8 processes for its 1,600 ngspice runs on commit b1764de (25 points, 3 conditions, 100 samples each, and one run without mismatch at tt for each point beside the first drawing). Its earlier form, before the restoring pfet was compared on two gates, took 966 s and 7,685 CPU-s for 1,197 runs on commit 8a5f264.
 
