@@ -17,12 +17,16 @@ from soundrows.char.liberty import write_liberty
 from soundrows.char.logic import parse_expression, read_logic
 from soundrows.char.plan import (
     Job,
+    Unloaded,
     capacitance_points,
     edge_points,
     leakage_points,
     read_cell,
     read_corners,
     read_settings,
+    screen_points,
+    state_label,
+    table_points,
 )
 from soundrows.char.run import Characterisation, run_job
 from soundrows.char.specify import read_library, write_model
@@ -31,8 +35,10 @@ from soundrows.char.tables import (
     edge_figures,
     largest,
     pin_capacitance,
+    point_figures,
     pointwise_largest,
     slowest_states,
+    supply_energy,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -298,8 +304,6 @@ def test_screen_sweeps_only_chosen_states(mixed):
 
 def test_table_holds_the_slowest_swept_state_at_every_point(mixed, settings):
     run, tables, _, _ = mixed
-    from soundrows.char.plan import table_points
-    from soundrows.char.tables import point_figures
 
     cell = run.cells[0]
     corner = run.corners[0]
@@ -496,15 +500,23 @@ def test_liberty_entries_are_the_measured_figures_in_ns_and_pj(mixed, settings):
     print(candidates, delays, state)
     assert table_entry(timing, "cell_rise", i, j) == pytest.approx(max(delays) * 1e9, rel=1e-5)
 
-    energies = [edge_figures(results[key], corner.vdd, cell.loads[j], True)["rise_power"] for key in candidates]
+    # A rising with C high switches Y as well, so X's table holds half of that edge's unloaded energy
+    energies = []
+    for key in candidates:
+        energy = edge_figures(results[key], corner.vdd, cell.loads[j], True)["rise_power"]
+        label = key.split(":")[1]
+        if label == "B0C1":
+            unloaded = results[f"unloaded:A:{label}:{i}:r"]
+            zero = -corner.vdd * (unloaded["charge"] - unloaded["i0"] * unloaded["stop"])
+            energy = energy - zero / 2
+        energies.append(energy)
+    print(energies)
     assert table_entry(power, "rise_power", i, j) == pytest.approx(max(energies) * 1e12, rel=1e-5)
     assert table_entry(timing, "cell_rise", 0, 0) * 1e-9 < 1e-9
 
 
 def test_table_is_no_faster_than_any_state_at_the_screened_points(mixed, settings):
     run, tables, _, _ = mixed
-    from soundrows.char.plan import screen_points
-    from soundrows.char.tables import point_figures
 
     cell = run.cells[0]
     corner = run.corners[0]
@@ -557,6 +569,207 @@ def test_failed_job_kills_the_jobs_still_running(settings, corner, tmp_path):
         run.run()
     print(caught.value, [process.returncode for process in run.processes])
     assert any(process.returncode is not None and process.returncode < 0 for process in run.processes)
+
+
+# cells with two outputs: a half adder on the test models
+
+HALF_ADDER_ARCS = {
+    "A-COUT-pos": None, "B-COUT-pos": None,
+    "A-SUM-pos": "!B", "A-SUM-neg": "B", "B-SUM-pos": "!A", "B-SUM-neg": "A",
+}
+
+
+def half_adder_cell(settings):
+    return read_cell("sr16_ha_1", ROOT / "cells/sr16_ha_1/sr16_ha_1.v", CASES / "sr16_ha_1.spice",
+                     CASES / "sr16_ha_1.lef", settings)
+
+
+def test_half_adder_edges_switch_one_or_both_outputs(settings):
+    logic = half_adder_cell(settings).logic
+    for pin, other in (("A", "B"), ("B", "A")):
+        for value, outputs in ((0, ["SUM"]), (1, ["COUT", "SUM"])):
+            switched = logic.switched(pin, ((other, value),))
+            print(f"{pin} with {other}={value}: {switched}")
+            assert switched == outputs
+
+
+def test_plan_lists_every_arc_to_sum_and_cout(settings, corner):
+    cell = half_adder_cell(settings)
+    groups = {group.name: group for group in cell.logic.groups()}
+    print({name: group.when for name, group in groups.items()})
+    assert {name: group.when for name, group in groups.items()} == HALF_ADDER_ARCS
+
+    run = Characterisation([cell], [corner], settings, MODELS.resolve(), "unused")
+    jobs = run.first_jobs()
+    names = sorted(job.name for job in jobs)
+    print(names)
+    assert names == sorted(["base"] + [f"sweep {name} {state_label(group.states[0])}"
+                                       for name, group in groups.items()])
+
+    # each edge that switches both outputs is run unloaded once, at every slew in both directions
+    unloaded = [point.key for job in jobs for point in job.points if isinstance(point, Unloaded)]
+    print(f"{len(unloaded)} unloaded transients")
+    assert len(unloaded) == len(set(unloaded)) == 2 * 2 * len(settings.slews)
+    assert {":".join(key.split(":")[1:3]) for key in unloaded} == {"A:B1", "B:A1"}
+
+
+def test_deck_loads_only_the_arc_output(settings, corner):
+    cell = half_adder_cell(settings)
+    run = Characterisation([cell], [corner], settings, MODELS.resolve(), "unused")
+    job = next(job for job in run.first_jobs() if job.name == "sweep A-COUT-pos B1")
+    deck = write_deck(job, settings, MODELS.resolve())
+    for point in job.points:
+        block = deck.split(f"* {point.key}\n")[1].split("\n\n")[0]
+        cout = "0" if isinstance(point, Unloaded) else f"{point.load:.6g}"
+        assert f"alter c_cout {cout}\n" in block and "alter c_sum 0\n" in block
+        assert "alter @v_b[pulse] = [ 1.8 1.8" in block
+    print(f"{len(job.points)} points, SUM unloaded in every one")
+
+
+def shared_results(cout_charge, sum_charge, unloaded_charge):
+    """Results of A's edges with B high at points (0, 0) and (0, 1), leakage left out"""
+    figures = {"stop": 1e-9, "i0": 0.0, "delay": 1e-11, "transition": 2e-11}
+    results = {}
+    for edge in ("r", "f"):
+        results[f"unloaded:A:B1:0:{edge}"] = {"stop": 1e-9, "i0": 0.0, "charge": unloaded_charge}
+        for j in (0, 1):
+            results[f"A-COUT-pos:B1:0:{j}:{edge}"] = {**figures, "charge": unloaded_charge if j == 0 else cout_charge}
+            results[f"A-SUM-neg:B1:0:{j}:{edge}"] = {**figures, "charge": unloaded_charge if j == 0 else sum_charge}
+    return results
+
+
+@pytest.mark.parametrize("cout_charge, sum_charge", [(-9e-15, -5e-15), (-5e-15, -9e-15)])
+def test_two_output_edge_splits_its_energy_in_either_order(settings, cout_charge, sum_charge):
+    logic = half_adder_cell(settings).logic
+    groups = {group.name: group for group in logic.groups()}
+    vdd = 1.8
+    loads = (0.0, 2e-15)
+    zero = 4e-15 * vdd
+    results = shared_results(cout_charge, sum_charge, -4e-15)
+    state = (("B", 1),)
+    outputs = len(logic.switched("A", state))
+    cout_figures = point_figures(results, groups["A-COUT-pos"], state, [(0, 0), (0, 1)], vdd, loads, outputs)
+    sum_figures = point_figures(results, groups["A-SUM-neg"], state, [(0, 0), (0, 1)], vdd, loads, outputs)
+
+    # A rising raises COUT and lowers SUM, and A falling the other way round
+    for cout_table, sum_table, rising_cout in (("rise_power", "fall_power", True), ("fall_power", "rise_power", False)):
+        print(f"{cout_table} of COUT {cout_figures[(0, 1)][cout_table]:.4g} J, "
+              f"{sum_table} of SUM {sum_figures[(0, 1)][sum_table]:.4g} J")
+        assert cout_figures[(0, 0)][cout_table] + sum_figures[(0, 0)][sum_table] == pytest.approx(zero)
+        cout_load = loads[1] * vdd ** 2 if rising_cout else 0.0
+        sum_load = 0.0 if rising_cout else loads[1] * vdd ** 2
+        assert cout_figures[(0, 1)][cout_table] == pytest.approx(-vdd * cout_charge - cout_load - zero / 2)
+        assert sum_figures[(0, 1)][sum_table] == pytest.approx(-vdd * sum_charge - sum_load - zero / 2)
+
+
+def test_edge_that_switches_one_output_keeps_its_whole_energy(settings):
+    logic = half_adder_cell(settings).logic
+    group = next(group for group in logic.groups() if group.name == "A-SUM-pos")
+    state = (("B", 0),)
+    figures = {"stop": 1e-9, "i0": -1e-12, "delay": 1e-11, "transition": 2e-11, "charge": -7e-15}
+    results = {f"A-SUM-pos:B0:0:0:{edge}": figures for edge in ("r", "f")}
+    table = point_figures(results, group, state, [(0, 0)], 1.8, (1e-15,), len(logic.switched("A", state)))
+    print(table)
+    assert table[(0, 0)]["rise_power"] == edge_figures(figures, 1.8, 1e-15, True)["rise_power"]
+    assert table[(0, 0)]["fall_power"] == edge_figures(figures, 1.8, 1e-15, False)["fall_power"]
+
+
+def test_two_output_edge_without_its_unloaded_run_fails(settings):
+    logic = half_adder_cell(settings).logic
+    group = next(group for group in logic.groups() if group.name == "A-COUT-pos")
+    results = shared_results(-9e-15, -5e-15, -4e-15)
+    del results["unloaded:A:B1:0:f"]
+    fails("no result for unloaded:A:B1:0:f", point_figures, results, group, (("B", 1),), [(0, 0)], 1.8, (0.0,), 2)
+
+
+def half_adder_output(job, key, line):
+    """ngspice output of JOB with good figures, KEY's line replaced by LINE or left out if LINE is None"""
+    lines = ["Circuit: * sr16_ha_1 at tt_025C_1v80"]
+    for point in job.points:
+        if isinstance(point, Unloaded):
+            good = f"@@ {point.key} stop=1.2E-09 charge=2.4E-15 i0=-6.4E-14"
+        else:
+            good = f"@@ {point.key} stop=1.2E-09 delay=2.5E-11 transition=1.1E-10 charge=-7.6E-15 i0=-6.4E-14"
+        if point.key != key:
+            lines.append(good)
+        elif line is not None:
+            lines.append(line.format(key=key))
+    return "\n".join(lines + ["@@ done", ""])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("@@ {key} stop=1.2E-09 charge=2.4.E-15 i0=-6.4E-14",
+     r"unloaded:A:B1:2:f: charge is not a number \('2\.4\.E-15'\)"),
+    ("@@ {key} stop=1.2E-09 charge=2.4E-15", r"unloaded:A:B1:2:f: printed \['charge', 'stop'\]"),
+    (None, "truncated: 1 of 24 points missing, first unloaded:A:B1:2:f"),
+])
+def test_broken_unloaded_figures_fail(settings, corner, line, message):
+    cell = half_adder_cell(settings)
+    run = Characterisation([cell], [corner], settings, MODELS.resolve(), "unused")
+    job = next(job for job in run.first_jobs() if job.name == "sweep A-COUT-pos B1")
+    key = "unloaded:A:B1:2:f"
+    good = read_output(half_adder_output(job, key, "@@ {key} stop=1.2E-09 charge=2.4E-15 i0=-6.4E-14"), job, 5)
+    assert good[key] == {"stop": 1.2e-9, "charge": 2.4e-15, "i0": -6.4e-14}
+    fails(message, read_output, half_adder_output(job, key, line), job, 5)
+
+
+@pytest.fixture(scope="module")
+def half_adder(settings, corner, tmp_path_factory):
+    """The half adder characterised on the test models, with its Liberty"""
+    work = tmp_path_factory.mktemp("half_adder")
+    cell = half_adder_cell(settings)
+    run = Characterisation([cell], [corner], settings, MODELS.resolve(), work / "runs", workers=2,
+                           log=lambda line: print(line, flush=True))
+    run.run()
+    tables = run.tables(cell, corner)
+    liberty = work / "sr16__test.lib"
+    write_liberty(liberty, corner, settings, [tables])
+    return run, tables, liberty
+
+
+def test_half_adder_measures_every_arc(half_adder, settings, tmp_path):
+    run, tables, liberty = half_adder
+    print(f"{len(run.outcomes)} runs, {sum(outcome.job.transients for outcome in run.outcomes)} transients")
+    assert len(run.outcomes) == 1 + len(HALF_ADDER_ARCS)
+    assert {group.group.name: group.group.when for group in tables.groups} == HALF_ADDER_ARCS
+    library = read_library(liberty)
+    for name, when in HALF_ADDER_ARCS.items():
+        related, output, label = name.split("-")
+        sense = "positive_unate" if label == "pos" else "negative_unate"
+        timing = find_group(library, output, related, sense)
+        power = find_group(library, output, related, None, "internal_power", when)
+        for group, table in ((timing, "cell_rise"), (timing, "fall_transition"), (power, "rise_power")):
+            assert group.get_groups(table)[0].get_array("values").shape == (len(settings.slews), settings.loads)
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {liberty}\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0 and result.stdout.strip() == "" and result.stderr.strip() == ""
+
+
+def test_shares_of_a_two_output_edge_add_up_to_its_energy(half_adder, settings):
+    run, tables, _ = half_adder
+    cell = run.cells[0]
+    corner = run.corners[0]
+    results = run.results(cell, corner)
+    power = {group.group.name: group.power for group in tables.groups}
+    vdd = corner.vdd
+
+    # A rising with B high raises COUT and lowers SUM
+    for i, j in table_points(settings, cell):
+        load = cell.loads[j]
+        cout_energy = supply_energy(results[f"A-COUT-pos:B1:{i}:{j}:r"], vdd) - load * vdd ** 2
+        sum_energy = supply_energy(results[f"A-SUM-neg:B1:{i}:{j}:r"], vdd)
+        zero = supply_energy(results[f"unloaded:A:B1:{i}:r"], vdd)
+        shares = power["A-COUT-pos"]["rise_power"][(i, j)] + power["A-SUM-neg"]["fall_power"][(i, j)]
+        assert shares == pytest.approx(cout_energy + sum_energy - zero, rel=1e-9)
+    print(f"unloaded energy at the last slew {zero:.4g} J, shares at the last point {shares:.4g} J")
+
+    # A rising with B low switches SUM alone, whose table keeps the whole energy
+    for i, j in table_points(settings, cell):
+        whole = edge_figures(results[f"A-SUM-pos:B0:{i}:{j}:r"], vdd, cell.loads[j], True)["rise_power"]
+        assert power["A-SUM-pos"]["rise_power"][(i, j)] == whole
 
 
 def find_group(library, output, related, sense, kind="timing", when=None):

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from soundrows.char import CharError, read_text
-from soundrows.char.plan import Edge, Leak
+from soundrows.char.plan import Leak, Unloaded
 
 MARK = "@@"
 DONE = f"{MARK} done"
@@ -16,6 +16,7 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURES = {
     "edge": ("stop", "delay", "transition", "charge", "i0"),
     "capacitance": ("stop", "charge"),
+    "unloaded": ("stop", "charge", "i0"),
     "leak": ("power",),
 }
 
@@ -61,6 +62,8 @@ def spice_environment(folder):
 def kind_of(point):
     if isinstance(point, Leak):
         return "leak"
+    if isinstance(point, Unloaded):
+        return "unloaded"
     return "edge" if point.output else "capacitance"
 
 
@@ -196,8 +199,10 @@ def last_stop(edge, cell, settings):
 
 def edge_measures(edge, outputs, vdd, settings):
     sense = "rise" if edge.rising else "fall"
+    kind = kind_of(edge)
     lines = ["let m_stop = time[length(time)-1]"]
-    if edge.output:
+    supply = ["meas tran m_charge integ i(v_vpwr) from=0 to=$&m_stop", "let m_i0 = i(v_vpwr)[0]"]
+    if kind == "edge":
         out = edge.output.lower()
         out_sense = "rise" if outputs[edge.output] else "fall"
         half = number(vdd * settings.delay_pct / 100)
@@ -209,14 +214,12 @@ def edge_measures(edge, outputs, vdd, settings):
             f"targ v({out}) val={half} {out_sense}=LAST",
             f"meas tran m_transition trig v({out}) val={first} {out_sense}=LAST "
             f"targ v({out}) val={second} {out_sense}=LAST",
-            "meas tran m_charge integ i(v_vpwr) from=0 to=$&m_stop",
-            "let m_i0 = i(v_vpwr)[0]",
-        ]
-        figures = FIGURES["edge"]
+        ] + supply
+    elif kind == "unloaded":
+        lines += supply
     else:
         lines.append(f"meas tran m_charge integ i(v_{edge.pin.lower()}) from=0 to=$&m_stop")
-        figures = FIGURES["capacitance"]
-    printed = " ".join(f"{name}=$&m_{name}" for name in figures)
+    printed = " ".join(f"{name}=$&m_{name}" for name in FIGURES[kind])
     return lines + [f"echo \"{MARK} {edge.key} {printed}\""]
 
 

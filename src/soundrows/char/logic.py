@@ -198,6 +198,12 @@ class Logic:
     def states(self):
         return [tuple(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
+    def switched(self, pin, state):
+        """Outputs that an edge of PIN switches with the other inputs held at STATE"""
+        values = dict(state)
+        return [output for output in self.outputs
+                if self.value(output, {**values, pin: 0}) != self.value(output, {**values, pin: 1})]
+
     def groups(self):
         """Timing groups of every arc, split by sense where an arc is not unate"""
         groups = []

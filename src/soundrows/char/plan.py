@@ -202,6 +202,11 @@ class Edge:
 
 
 @dataclass(frozen=True)
+class Unloaded(Edge):
+    """One transient with every output unloaded, for the energy that the outputs it switches share"""
+
+
+@dataclass(frozen=True)
 class Leak:
     key: str
     state: tuple
@@ -228,6 +233,19 @@ def edge_points(settings, cell, group, state, points):
         for rising in (True, False):
             key = f"{group.name}:{state_label(state)}:{i}:{j}:{'r' if rising else 'f'}"
             edges.append(Edge(key, group.input, rising, state, settings.slews[i], cell.loads[j], group.output))
+    return edges
+
+
+def unloaded_key(pin, state, i, rising):
+    return f"unloaded:{pin}:{state_label(state)}:{i}:{'r' if rising else 'f'}"
+
+
+def unloaded_points(settings, pin, state):
+    """Both edges of PIN in STATE at every input slew, with every output unloaded"""
+    edges = []
+    for i, slew in enumerate(settings.slews):
+        for rising in (True, False):
+            edges.append(Unloaded(unloaded_key(pin, state, i, rising), pin, rising, state, slew))
     return edges
 
 

@@ -20,6 +20,7 @@ from soundrows.char.plan import (
     screen_points,
     state_label,
     table_points,
+    unloaded_points,
 )
 from soundrows.char.tables import (
     POWER,
@@ -94,6 +95,7 @@ class Characterisation:
         self.log = log
         self.outcomes = []
         self.chosen = {}
+        self.unloaded = set()
         self.processes = []
         self.lock = threading.Lock()
 
@@ -116,7 +118,16 @@ class Characterisation:
         return jobs
 
     def sweep(self, cell, corner, group, state):
+        """One side state of a group at every table point
+
+        An edge that switches more than one output is also run unloaded at every slew, in the
+        first sweep of that edge only, so that its outputs can share its energy.
+        """
         points = edge_points(self.settings, cell, group, state, table_points(self.settings, cell))
+        edge = (cell.name, corner.name, group.input, state)
+        if len(cell.logic.switched(group.input, state)) > 1 and edge not in self.unloaded:
+            self.unloaded.add(edge)
+            points += unloaded_points(self.settings, group.input, state)
         return Job(cell, corner, f"sweep {group.name} {state_label(state)}", points)
 
     def sweeps_after(self, outcome):
@@ -208,7 +219,8 @@ class Characterisation:
         points = table_points(self.settings, cell)
         for group in cell.logic.groups():
             states = self.chosen.get((cell.name, corner.name, group.name), list(group.states))
-            sweeps = {state: point_figures(results, group, state, points, corner.vdd, cell.loads)
+            sweeps = {state: point_figures(results, group, state, points, corner.vdd, cell.loads,
+                                           len(cell.logic.switched(group.input, state)))
                       for state in states}
             timing = pointwise_largest(sweeps, TIMING)
             power = pointwise_largest(sweeps, POWER)

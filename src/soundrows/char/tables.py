@@ -3,23 +3,27 @@
 from dataclasses import dataclass, field
 
 from soundrows.char import CharError
-from soundrows.char.plan import state_label
+from soundrows.char.plan import state_label, unloaded_key
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 
 
+def supply_energy(figures, vdd):
+    """What the supply gave over one transient, less the starting state's leakage over the run"""
+    supplied = -vdd * figures["charge"]
+    leakage = -vdd * figures["i0"] * figures["stop"]
+    return supplied - leakage
+
+
 def edge_figures(figures, vdd, load, output_rising, key=""):
     """Delay, transition and internal energy of one transient, in seconds and joules
 
-    The internal energy is what the supply gave, less the starting state's leakage over
-    the run and, on a rising output, the load's C V^2.
+    The internal energy is the supply's energy less, on a rising output, the load's C V^2.
     """
     if figures["transition"] <= 0:
         raise CharError(f"{key}: output transition of {figures['transition']:g} s")
-    supplied = -vdd * figures["charge"]
-    leakage = -vdd * figures["i0"] * figures["stop"]
-    internal = supplied - leakage - (load * vdd * vdd if output_rising else 0.0)
+    internal = supply_energy(figures, vdd) - (load * vdd * vdd if output_rising else 0.0)
     edge = "rise" if output_rising else "fall"
     return {
         f"cell_{edge}": figures["delay"],
@@ -28,8 +32,22 @@ def edge_figures(figures, vdd, load, output_rising, key=""):
     }
 
 
-def point_figures(results, group, state, points, vdd, loads):
-    """{(i, j): {table: value}} of one side state of a group"""
+def shared_energy(energy, unloaded, outputs):
+    """One output's share of the internal energy of an edge that switches OUTPUTS outputs
+
+    ENERGY is the edge's energy with the load on this output alone and UNLOADED its energy
+    with every output unloaded. The shares of all the outputs add up to UNLOADED at zero load.
+    """
+    return energy - unloaded + unloaded / outputs
+
+
+def point_figures(results, group, state, points, vdd, loads, outputs=1):
+    """{(i, j): {table: value}} of one side state of a group
+
+    OUTPUTS is the number of outputs that the group's edges switch in STATE. Above one, each
+    energy is this output's share, which needs the edge's transients with every output unloaded.
+    At one, the energy is left exactly as measured.
+    """
     table = {}
     for i, j in points:
         values = {}
@@ -39,7 +57,14 @@ def point_figures(results, group, state, points, vdd, loads):
                 raise CharError(f"{group.name}: no result for {key}")
             rising_input = edge == "r"
             rising = rising_input == (group.sense == "positive_unate")
-            values.update(edge_figures(results[key], vdd, loads[j], rising, key))
+            figures = edge_figures(results[key], vdd, loads[j], rising, key)
+            if outputs > 1:
+                power = "rise_power" if rising else "fall_power"
+                unloaded = unloaded_key(group.input, state, i, rising_input)
+                if unloaded not in results:
+                    raise CharError(f"{group.name}: no result for {unloaded}")
+                figures[power] = shared_energy(figures[power], supply_energy(results[unloaded], vdd), outputs)
+            values.update(figures)
         table[(i, j)] = values
     return table
 

@@ -44,6 +44,16 @@ make test   # the test stages, ending with signoff run signoff/sr16.toml
 
 The tables follow the kit's conventions: seven input slews by seven loads, delays at 50% of VDD, slews from 20% to 80%, a straight-ramp input, and ns, pF, pJ and nW. An arc whose sense depends on the other inputs gets one timing group for each sense, with a `when` condition. Each table holds the slowest side state that its `when` allows, and every side state is first run at the table's four corners and its centre to find the states to sweep. An input's capacitance is the charge it draws over its swing, the largest over the side states. Internal energy is what the supply gives beyond leakage, less the load's C V^2 on a rising output. The largest time step is the full input ramp over 50, at most 5 ps.
 
+A cell can have more than one output (sr16_ha_1 has COUT and SUM). Every input gets timing groups to each output that it can switch, and each arc is run with the load on its own output and every other output left open. In sr16_ha_1, COUT is positive unate in A and in B, and each arc to SUM has a positive and a negative group, told apart by the level of the other input.
+
+A power tool adds the internal_power tables of every output that switches, so an input edge that switches several outputs must not be written whole into each of their tables. In sr16_ha_1 an edge of A with B high switches both SUM and COUT, and so does an edge of B with A high. The characteriser runs each such edge once more at every input slew with every output unloaded, which gives its energy E(0), and for an edge that switches n outputs it writes into the table of output o at load L
+
+```
+E(L on o) - E(0) + E(0) / n
+```
+
+where E(L on o) is the internal energy of the edge with L on o and the other outputs unloaded. The n shares add up to E(0) with no load, and each table keeps the energy that its own load adds, so a power tool that adds the n tables gets E(0) plus the load term of each output. E(0) is measured with no load at all rather than taken at the smallest table load, because each output's table is measured with a different output loaded and the shares would then not add up to the energy of one edge. An edge that switches one output keeps its whole energy. The split is made in each side state before the table takes the largest over the swept states. The unloaded runs go into the first sweep that needs them, a rising and a falling input edge at each of the seven slews (28 transients for sr16_ha_1 at each corner).
+
 Every ngspice run starts with the lines of the kit's own start-up file (`libs.tech/ngspice/spinit` under `$PDK_ROOT`), which select ngspice's HSPICE compatibility mode. The kit's models are written for that mode, and outside it some model bins give other figures (see [doc/circuits.md](doc/circuits.md)).
 
 Each ngspice process loads the models once, with one thread, and a pool runs as many processes as there are usable cores. A process loads only the continuous part of the kit's model section (parameters, FETs, diodes, bipolars, resistors and capacitors), which takes about 0.2 s instead of 8 s and gives the same figures, because the legacy discrete models that it leaves out define neither nfet_01v8 nor pfet_01v8. A cell that uses another device fails to load.
