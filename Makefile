@@ -18,11 +18,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 # Central cells come first in every stage
-CENTRAL_CELLS := sr16_tap_1 sr16_fill_1 sr16_fill_2 sr16_fill_4 sr16_tie_1 sr16_inv_2 sr16_and2_1
+CENTRAL_CELLS := sr16_tap_1 sr16_fill_1 sr16_fill_2 sr16_fill_4 sr16_tie_1 sr16_inv_2 sr16_and2_1 sr16_ha_1
 CELLS := $(CENTRAL_CELLS)
 
 # Cells with Liberty, in library order; tap and fill cells have none
-LIB_CELLS := sr16_tie_1 sr16_inv_2 sr16_and2_1
+LIB_CELLS := sr16_tie_1 sr16_inv_2 sr16_and2_1 sr16_ha_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS := $(foreach c,$(CORNERS),build/lib/sr16__$(c).lib)
 CHAR_SOURCES := $(wildcard src/soundrows/char/*.py) tech/sr16_char.toml signoff/sr16.limits.toml

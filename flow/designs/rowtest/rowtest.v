@@ -7,6 +7,8 @@ module rowtest #(
   input  wire [WIDTH-1:0] a,
   output wire [WIDTH-1:0] y,
   output wire [WIDTH-2:0] both,
+  output wire [WIDTH-2:0] sum,
+  output wire [WIDTH-2:0] carry,
   output wire             one,
   output wire             zero
 );
@@ -29,6 +31,13 @@ module rowtest #(
   generate
     for (pair = 0; pair < WIDTH - 1; pair = pair + 1) begin : conjunction
       sr16_and2_1 cell (.A(a[pair]), .B(a[pair + 1]), .X(both[pair]));
+    end
+  endgenerate
+
+  // Neighbouring inputs added
+  generate
+    for (pair = 0; pair < WIDTH - 1; pair = pair + 1) begin : addition
+      sr16_ha_1 cell (.A(a[pair]), .B(a[pair + 1]), .SUM(sum[pair]), .COUT(carry[pair]));
     end
   endgenerate
 
