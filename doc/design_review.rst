@@ -80,13 +80,14 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - high
      - Every node that reaches a restorer is degraded on one side only, restorers are
        skewed and kept, each node has a level budget at tt, ss 100 C and ss -40 C, and the
-       sizing study runs at both ss temperatures. sr16_and2_1 is the first GDI cell. Its
-       node gdi is degraded only high, its restorer is skewed low and kept by a pfet, and
-       ``doc/circuits.md`` holds its level budget from the sizing study. sr16_ha_1 and
-       sr16_fagdi_1 are not drawn yet.
-     - the rows and2_1_high, and2_1_low and and2_1_mismatch in CI's
-       ``signoff run signoff/sr16.toml``, ``doc/circuits.md``, ``brief:circuits``,
-       ``brief:study:sizing``, ``sr16:spec:ha_1_*``
+       sizing study runs at both ss temperatures. sr16_and2_1's node gdi is degraded only
+       high, and a pfet gated by B restores it, and ``doc/circuits.md`` holds its level
+       budget from the sizing study. sr16_ha_1's carry is the same, and its XOR node is
+       driven by transmission gates, so it reaches both rails. sr16_fagdi_1 is not drawn
+       yet.
+     - the rows and2_1_high, and2_1_low, and2_1_mismatch, ha_1_high, ha_1_low and
+       ha_1_mismatch in CI's ``signoff run signoff/sr16.toml``, ``doc/circuits.md``,
+       ``brief:circuits``, ``brief:study:sizing``
    * - DR-6
      - The kit's ``sky130A_mr.drc`` leaves its FEOL, BEOL and OFFGRID groups off by
        default, so a pair with a 0.05 um met1 gap across the junction gives a report with
@@ -217,8 +218,10 @@ outside the field, a cell is empty, or a named row, test or document does not ex
        entered from 11, where gdi is low, and 11 from each of them, and it judges X at the
        end of every vector. The planted fault strong_keeper adds a keeper that holds gdi
        against the pass path, and the row and2_1_high must catch it.
+       ``benches/swing_ha_1.sp`` walks the same vectors and judges SUM and COUT after
+       every step.
      - ``benches/swing_and2_1.sp``, ``tests/faults/strong_keeper.patch`` in signoff's
-       faults check, ``brief:bench:swing``, ``sr16:spec:ha_1_*``
+       faults check, ``benches/swing_ha_1.sp``, ``brief:bench:swing``
    * - DR-16
      - A poly end 0.08 um above y = 0 is legal alone and in every side-by-side pair, but
        faces the same shape 0.16 um away across the VGND rail in the FS row below, where
