@@ -76,7 +76,7 @@ build/extracted/%.spice: build/gds/%.gds build/sch/%.spice signoff/sr16.toml
 	test -s $@
 
 # Kit cells that the studies and their tests set beside sr16 cells, extracted the same way
-KIT_EXTRACTED := build/extracted/sky130_fd_sc_hd__and2_1.spice
+KIT_EXTRACTED := build/extracted/sky130_fd_sc_hd__and2_1.spice build/extracted/sky130_fd_sc_hd__ha_1.spice
 
 $(KIT_EXTRACTED): build/extracted/%.spice: signoff/kitcells.toml
 	@mkdir -p build/log
@@ -172,11 +172,13 @@ qa-kits: venv
 INV_2_FIRST := f9b0373
 
 studies: venv build/extracted/sr16_inv_2.spice build/extracted/sr16_and2_1.spice lef/sr16_and2_1.lef $(KIT_EXTRACTED) \
+		build/extracted/sr16_ha_1.spice lef/sr16_ha_1.lef \
 		$(FIRST)/sr16_and2_1.spice
 	$(VENV_PYTHON) -m soundrows.sizing
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitside --before $(INV_2_FIRST)
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.gdi
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitpair --first-commit $(AND2_1_FIRST)
+	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitpair_ha
 
 # Copy rebuilt views over the committed ones, after a layout or circuit change
 update-views: views characterise

@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 # Documents that make studies writes, which a run does not count as changes to its commit
-STUDY_OUTPUTS = ("doc/sizing.md", "doc/inv_2.md", "doc/and2_1.md", "doc/circuits.md")
+STUDY_OUTPUTS = ("doc/sizing.md", "doc/inv_2.md", "doc/and2_1.md", "doc/ha_1.md", "doc/circuits.md")
 
 
 class SizingError(Exception):
