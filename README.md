@@ -11,8 +11,9 @@ sound-rows is sr16, a standard-cell library for SKY130 on a 16-track row (5.44 u
 | sr16_tie_1 | HI = 1, LO = 0 | 3 |
 | sr16_inv_2 | Y = !A | 3 |
 | sr16_and2_1 | X = A & B, modified GDI in the full-swing form, its restoring pfet gated by B | 6 |
+| sr16_ha_1 | SUM = A ^ B, COUT = A & B, the carry of sr16_and2_1 and a transmission-gate XNOR | 12 |
 
-The other arithmetic cells are not drawn yet. `signoff/pending` lists each of them. [doc/circuits.md](doc/circuits.md) gives the circuit of every cell and the level budget of each GDI node, and [doc/and2_1.md](doc/and2_1.md) sets sr16_and2_1 beside sky130_fd_sc_hd__and2_1.
+The other arithmetic cells are not drawn yet. `signoff/pending` lists each of them. [doc/circuits.md](doc/circuits.md) gives the circuit of every cell and the level budget of each GDI node, and [doc/and2_1.md](doc/and2_1.md) and [doc/ha_1.md](doc/ha_1.md) set sr16_and2_1 and sr16_ha_1 beside their kit counterparts.
 
 ## Building
 
@@ -64,7 +65,7 @@ CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with 
 
 ## Studies
 
-`make studies` runs four studies:
+`make studies` runs these studies:
 
 | command | what it writes |
 |---|---|
@@ -72,6 +73,7 @@ CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with 
 | `python -m soundrows.sizing.kitside` | sr16_inv_2 beside sky130_fd_sc_hd__inv_2 from both Liberty files, [doc/inv_2.md](doc/inv_2.md) |
 | `python -m soundrows.sizing.gdi` | the pass-device study of sr16_and2_1 with 100 mismatch samples, which compares the restoring pfet gated by X and by B and sizes the cell again, its section of [doc/sizing.md](doc/sizing.md) and the level budget in [doc/circuits.md](doc/circuits.md) |
 | `python -m soundrows.sizing.kitpair` | sr16_and2_1 and its first drawing beside sky130_fd_sc_hd__and2_1 from one ngspice run of the three extracted cells, [doc/and2_1.md](doc/and2_1.md) |
+| `python -m soundrows.sizing.kitpair_ha` | sr16_ha_1 beside sky130_fd_sc_hd__ha_1 from one ngspice run of both extracted cells, [doc/ha_1.md](doc/ha_1.md) |
 
 The pass-device study and the comparison also set the first drawing of sr16_and2_1 beside the cell. `make build/first/sr16_and2_1.spice` rebuilds it from its commit (`AND2_1_FIRST` in the Makefile) and extracts it through `signoff/first.toml`. Each report names the command and commit that made it. CI does not rerun the studies, so rerun them and commit the reports after you change a cell they cover. The device lengths that follow from the study are stated in [doc/circuits.md](doc/circuits.md).
 
