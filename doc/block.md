@@ -42,18 +42,18 @@ No slew, capacitance or fanout is repaired meanwhile, so the timing step reports
 
 ## The row test block
 
-`rowtest.v` holds eight chains of eight sr16_inv_2 cells, from the inputs `a[7:0]` to the outputs `y[7:0]`, seven sr16_and2_1 cells that AND each pair of neighbouring inputs onto `both[6:0]`, and two constant outputs `one` and `zero`, which synthesis maps to sr16_tie_1. The flow adds the taps and the fill cells. The core is 46 um wide and five rows high, from (6.9, 10.88) to (52.9, 38.08) um in a 60 by 50 um die, so that flipped rows, shared rails, row ends and the tap distance all occur. Add each new row cell to `rowtest.v` when it lands.
+`rowtest.v` holds eight chains of eight sr16_inv_2 cells, from the inputs `a[7:0]` to the outputs `y[7:0]`, seven sr16_and2_1 cells that AND each pair of neighbouring inputs onto `both[6:0]`, seven sr16_ha_1 cells that add each pair onto `sum[6:0]` and `carry[6:0]`, and two constant outputs `one` and `zero`, which synthesis maps to sr16_tie_1. The flow adds the taps and the fill cells. The core is 46 um wide and five rows high, from (6.9, 10.88) to (52.9, 38.08) um in a 60 by 50 um die, so that flipped rows, shared rails, row ends and the tap distance all occur. Add each new row cell to `rowtest.v` when it lands.
 
 The constraints in `constraint.sdc` treat the block as combinational logic between registers outside it: a virtual clock of 5 ns, 1 ns of input and output delay, a 0.1 ns input transition and a 5 fF load on every output.
 
 ## Timing at the corners
 
-`flow/scripts/corners.tcl` runs in OpenSTA with one corner for each Liberty file (`build/lib/sr16__CORNER.lib`), the routed netlist `6_final.v`, the SDC and the SPEF that ORFS extracted at nominal RC. The same SPEF serves all three corners. The report first gives `check_setup` and each port that no timing path reaches (the tie-driven outputs `one` and `zero`), then the worst setup and hold path and every slew, capacitance and fanout violation at each corner, and ends with one line a corner. The last lines of `make block` on commit 2b0e491 were these.
+`flow/scripts/corners.tcl` runs in OpenSTA with one corner for each Liberty file (`build/lib/sr16__CORNER.lib`), the routed netlist `6_final.v`, the SDC and the SPEF that ORFS extracted at nominal RC. The same SPEF serves all three corners. The report first gives `check_setup` and each port that no timing path reaches (the tie-driven outputs `one` and `zero`), then the worst setup and hold path and every slew, capacitance and fanout violation at each corner, and ends with one line a corner. The last lines of `make block` on the tree of commit 7c6b4c9, the first with sr16_ha_1 in the block, were these.
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| tt_025C_1v80 | 2.724 ns | 2.257 ns |
-| ss_100C_1v60 | 2.621 ns | 2.362 ns |
-| ff_n40C_1v95 | 2.779 ns | 2.201 ns |
+| tt_025C_1v80 | 2.671 ns | 2.123 ns |
+| ss_100C_1v60 | 2.550 ns | 2.173 ns |
+| ff_n40C_1v95 | 2.750 ns | 2.087 ns |
 
 `tests/test_block.py` compares the script's delay of one sr16_inv_2 at each corner with an interpolation of that corner's own Liberty tables, and checks that the script fails when an input is missing or can't be read.
