@@ -35,13 +35,15 @@ That is 0.4 CPU-minutes for the two cells. Each process loads only the continuou
 |---|---|---|---|---|
 | sr16_tie_1, sr16_inv_2 | 2, 2 | 3 | 100 | 0.3 |
 | sr16_and2_1 | 9 | 3 | 204 | 2.0 |
-| sr16_ha_1 | 20 | 7 | 596 | 12 |
+| sr16_ha_1, measured | 15 | 7 | 624 | 6.0 |
 | sr16_fagdi_1 | 20 | 10 to 19 | 1,086 to 1,968 | 22 to 40 |
 | sr16_fa_1 | 28 | 10 to 19 | 1,086 to 1,968 | 30 to 55 |
 | sr16_fa_4 | 40 | 10 to 19 | 1,086 to 1,968 | 43 to 77 |
 | sr16_inv_8, sr16_buf_4 | 8, 6 | 4 | 200 | 1.6 |
 | sr16_cmpr42_1 | 56 | 22 to 145 | 3,658 to 15,712 | 198 to 853 |
 | library | | | | 309 to 1,040 |
+
+The sr16_ha_1 row is measured: the characterise stage of CI's run on commit 7c6b4c9 took 357 CPU-s for it at the three corners, 21 ngspice runs and 1,872 transients, or about 0.19 CPU-s a transient. The estimate had given 596 transients a corner for 20 transistors. The 28 more a corner are the unloaded runs that split the energy of an edge that switches both outputs, which `soundrows.char.estimate` does not count yet, so its figures for the other cells with two outputs are short by as many. The library row still holds the estimate of 12 CPU-minutes for sr16_ha_1.
 
 The library therefore needs 13 to 43 times the 24 CPU-minutes of its share, and sr16_cmpr42_1 alone two thirds of it or more. The model load is no longer the cost: the transients are. Two measurements bear on what could close the gap, and neither is applied. A time step bounded by the output's own edge as well as by the input ramp took 1.19 CPU-s in place of 2.70 for the 49 rising-input points of sr16_inv_2 at tt, with every delay and slew within 1% or 0.5 ps of a 0.2 ps step. That was a one-off experiment with the output edge taken from the 0.2 ps reference run, run once each while commit 33a1b41 was being written, and its script is not committed. The sweep of every side state of sr16_cmpr42_1 is the other large term.
 
