@@ -178,6 +178,7 @@ studies: venv build/extracted/sr16_inv_2.spice build/extracted/sr16_and2_1.spice
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitside --before $(INV_2_FIRST)
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.gdi
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitpair --first-commit $(AND2_1_FIRST)
+	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.ha
 	PDK_ROOT=$(PDK_ROOT) $(VENV_PYTHON) -m soundrows.sizing.kitpair_ha
 
 # Copy rebuilt views over the committed ones, after a layout or circuit change

@@ -73,6 +73,7 @@ CI runs `.ci/run`, which installs what the machine lacks, runs `make test` with 
 | `python -m soundrows.sizing.kitside` | sr16_inv_2 beside sky130_fd_sc_hd__inv_2 from both Liberty files, [doc/inv_2.md](doc/inv_2.md) |
 | `python -m soundrows.sizing.gdi` | the pass-device study of sr16_and2_1 with 100 mismatch samples, which compares the restoring pfet gated by X and by B and sizes the cell again, its section of [doc/sizing.md](doc/sizing.md) and the level budget in [doc/circuits.md](doc/circuits.md) |
 | `python -m soundrows.sizing.kitpair` | sr16_and2_1 and its first drawing beside sky130_fd_sc_hd__and2_1 from one ngspice run of the three extracted cells, [doc/and2_1.md](doc/and2_1.md) |
+| `python -m soundrows.sizing.ha` | the sizing study of sr16_ha_1 with 100 mismatch samples, its section of [doc/sizing.md](doc/sizing.md) and its level budget in [doc/circuits.md](doc/circuits.md) |
 | `python -m soundrows.sizing.kitpair_ha` | sr16_ha_1 beside sky130_fd_sc_hd__ha_1 from one ngspice run of both extracted cells, [doc/ha_1.md](doc/ha_1.md) |
 
 The pass-device study and the comparison also set the first drawing of sr16_and2_1 beside the cell. `make build/first/sr16_and2_1.spice` rebuilds it from its commit (`AND2_1_FIRST` in the Makefile) and extracts it through `signoff/first.toml`. Each report names the command and commit that made it. CI does not rerun the studies, so rerun them and commit the reports after you change a cell they cover. The device lengths that follow from the study are stated in [doc/circuits.md](doc/circuits.md).
