@@ -85,6 +85,15 @@ The characterise stage of that CI run took 25.3 s and 139 CPU-s for three cells,
 
 sr16_and2_1 was then redrawn in the full-swing form, with 7 transistors in place of 9 fingers. In the CI run of commit 432a2b5 the characterise stage took 17.8 s and 85.6 CPU-s, and the signoff stage 40.0 s and 169 CPU-s. Its spec check now also judges the rows and2_1_supply and and2_1_supply_cold, which read the runs of `swing_and2_1` that the level rows read and one more at ff_n40C_1v95, 104 runs in all, and its faults check, with restorer_wrong_gate as a seventh fault, took 22 s. These runs were not repeated under `taskset -c 0,1`.
 
+With sr16_ha_1 added, `signoff run signoff/sr16.toml` runs 208 ngspice processes for the two cells' swing benches, 100 mismatch samples of each among them. In a clean clone of commit 9620c01, right after `bash .ci/run` had built it, `/usr/bin/time -v` gave these figures, one run each. The spec check took 29 s of the 8-core run and 89 s of the 2-core run.
+
+| cores | wall | CPU |
+|---|---|---|
+| 8 | 48.9 s | 267 CPU-s |
+| 2 (`taskset -c 0,1`) | 108.6 s | 200 CPU-s |
+
+In CI's run of commit 7c6b4c9, the characterise stage took 111 s and 430 CPU-s, the block stage 81 s and 202 CPU-s, and the signoff stage 76 s and 263 CPU-s, and the whole run 381 s.
+
 The pass-device study of sr16_and2_1, which `make studies` runs outside CI, took 942 s of wall time and 7,402 CPU-s on 8 processes for its 1,600 ngspice runs on commit b1764de (25 points, 3 conditions, 100 samples each, and one run without mismatch at tt for each point beside the first drawing). Its earlier form, before the restoring pfet was compared on two gates, took 966 s and 7,685 CPU-s for 1,197 runs on commit 8a5f264.
 
 ## Budget
