@@ -45,6 +45,13 @@ That is 0.4 CPU-minutes for the two cells. Each process loads only the continuou
 
 The sr16_ha_1 row is measured: the characterise stage of CI's run on commit 7c6b4c9 took 357 CPU-s for it at the three corners, 21 ngspice runs and 1,872 transients, or about 0.19 CPU-s a transient. The estimate had given 596 transients a corner for 20 transistors. The 28 more a corner are the unloaded runs that split the energy of an edge that switches both outputs, which `soundrows.char.estimate` does not count yet, so its figures for the other cells with two outputs are short by as many. The library row still holds the estimate of 12 CPU-minutes for sr16_ha_1.
 
+`make characterise` on the four cells with Liberty, with the settings of `tech/sr16_char.toml` as they stand (a largest time step of the input ramp over 50, at most 5 ps), was timed three times on this 8-core machine and three times under `taskset -c 0,1`, with `/usr/bin/time -v`, in a clean clone of commit 43f1d48 that `bash .ci/run` had built, removing `build/lib`, `build/char` and `build/verilog` before each run. The last run wrote Liberty identical to the committed files at all three corners, and the others were not compared. These are the figures that a change of the time step is to be measured against.
+
+| cores | wall | CPU |
+|---|---|---|
+| 8 | 70.0 s, 79.1 s, 70.5 s | 465, 544, 487 CPU-s |
+| 2 (`taskset -c 0,1`) | 214.6 s, 168.7 s, 215.0 s | 428, 337, 421 CPU-s |
+
 The library therefore needs 13 to 43 times the 24 CPU-minutes of its share, and sr16_cmpr42_1 alone two thirds of it or more. The model load is no longer the cost: the transients are. Two measurements bear on what could close the gap, and neither is applied. A time step bounded by the output's own edge as well as by the input ramp took 1.19 CPU-s in place of 2.70 for the 49 rising-input points of sr16_inv_2 at tt, with every delay and slew within 1% or 0.5 ps of a 0.2 ps step. That was a one-off experiment with the output edge taken from the 0.2 ps reference run, run once each while commit 33a1b41 was being written, and its script is not committed. The sweep of every side state of sr16_cmpr42_1 is the other large term.
 
 ## Routed block
