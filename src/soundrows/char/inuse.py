@@ -1,6 +1,7 @@
 """sr16_ha_1's A-to-SUM delay in use against the shipped Liberty"""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -50,6 +51,8 @@ def interpolate(indices, value):
     """Interval of INDICES that STA uses at VALUE, and the fraction along it"""
     if len(indices) < 2:
         raise CharError("a table axis has fewer than two points")
+    if any(high <= low for low, high in zip(indices, indices[1:])):
+        raise CharError(f"a table index does not rise: {', '.join(map(str, indices))}")
     i = min(max(bisect_right(indices, value) - 1, 0), len(indices) - 2)
     low, high = indices[i], indices[i + 1]
     return i, (value - low) / (high - low)
@@ -103,6 +106,8 @@ def check_corner(library, vdd, temp):
         nominal = float(library["nom_voltage"]), float(library["nom_temperature"])
     except (KeyError, ValueError, TypeError):
         raise CharError("the Liberty gives no nom_voltage and nom_temperature") from None
+    if not all(math.isfinite(x) for x in nominal):
+        raise CharError("the Liberty's nom_voltage or nom_temperature is not a finite number")
     if abs(nominal[0] - vdd) > 1e-6 or abs(nominal[1] - temp) > 1e-6:
         raise CharError(f"the Liberty is at {nominal[0]} V and {nominal[1]} C, the run at {vdd} V and {temp} C")
 
@@ -171,6 +176,8 @@ def main(argv=None):
             vdd, temp = float(environment["VDD"]), float(environment["TEMP"])
         except ValueError:
             raise CharError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+        if not (math.isfinite(vdd) and math.isfinite(temp)):
+            raise CharError("SIGNOFF_VDD or SIGNOFF_TEMP is not a finite number")
 
         delays = read_delays(read_text(log, "bench output"))
         library = read_library(liberty)
