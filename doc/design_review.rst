@@ -138,11 +138,14 @@ outside the field, a cell is empty, or a named row, test or document does not ex
      - The characteriser measures every input's capacitance in every side state and
        writes the largest, tested in both orders. sr16_and2_1 keeps both inputs off
        diffusion: B drives only its input inverter, whose output bn feeds the pass nfets,
-       and A drives only gates. The critical path is to be compared
-       with an ngspice run of its extracted cells with real drivers and routed loads,
-       which is not built yet.
+       and A drives only gates. sr16_ha_1 feeds both transmission gates from its own
+       inverters, so B drives only gates, and the spec row ha_1_a_sum_in_use holds A to
+       SUM to its table with B from every sr16 output. The critical path is to be
+       compared with an ngspice run of its extracted cells with real drivers and routed
+       loads, which is not built yet.
      - ``tests/test_char.py::test_pin_capacitance_is_the_largest_over_side_states``,
        ``tests/test_char.py::test_largest_capacitance_is_chosen_in_either_order``,
+       ``tests/test_inuse.py``, bench ``use_ha_1`` in ``signoff/sr16.toml``,
        ``brief:cross:critical-path``
    * - DR-10
      - With the slowest side state in every table, the library needs about 28,000

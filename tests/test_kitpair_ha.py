@@ -16,6 +16,8 @@ from soundrows.sizing.kitpair_ha import (
     logic,
     main,
     parser,
+    pass_inputs,
+    pass_paragraph,
     read_output,
     setup,
     source_sentence,
@@ -200,6 +202,15 @@ def test_netlists_are_named_by_how_they_were_made():
     assert both.endswith(", both extracted netlists that `signoff extract` writes.")
 
 
+def test_an_input_on_a_channel_gets_its_paragraph():
+    own = setup(arguments())[0][0]
+    passing = dataclasses.replace(own, netlist=CASES / "pass_b.spice")
+    print(pass_inputs(own), pass_inputs(passing))
+    assert pass_inputs(own) == [] and pass_paragraph(own) == []
+    assert pass_inputs(passing) == ["B"]
+    assert pass_paragraph(passing)[1].startswith("In sr16_ha_1, B also reaches the drain or source of pass devices")
+
+
 # inputs
 
 @pytest.mark.parametrize("option, value, expected", [
@@ -262,7 +273,7 @@ def test_command_writes_the_tables(tmp_path, capsys):
     assert "| area (um2) | 27.53 | 12.51 | 2.20 |" in text
     assert "its schematic netlist" in text
     assert "an extracted netlist that `signoff extract` writes" in text
-    assert "In sr16_ha_1, B also reaches the drain or source of pass devices" in text
+    assert "reaches the drain or source of pass devices" not in text
 
     # Count twelve rows of delay and of slew, and four single-output rows in each of the three edge tables
     number = r"-?[\d.]+(e[-+]?\d+)?"

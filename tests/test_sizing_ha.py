@@ -72,6 +72,8 @@ def test_roles_of_the_schematic_netlist():
         "input_a_nfet": ["XMNA"],
         "input_b_pfet": ["XMPB"],
         "input_b_nfet": ["XMNB"],
+        "b_driver_pfet": ["XMPD"],
+        "b_driver_nfet": ["XMND"],
         "gdi_pfet": ["XMPG"],
         "pass": ["XMNG"],
         "restoring": ["XMPK"],
@@ -86,6 +88,8 @@ def test_roles_of_the_schematic_netlist():
     print(point)
     assert point.size("pass") == (0.84, 0.16) and point.size("tg_pfet") == (0.64, 0.18)
     assert point.size("input_a_nfet") == (0.42, 0.15) and point.size("carry_pfet") == (1.0, 0.18)
+    assert point.size("input_b_pfet") == (1.0, 0.18)
+    assert point.size("b_driver_pfet") == (1.0, 0.18) and point.size("b_driver_nfet") == (0.84, 0.16)
 
 
 def test_roles_of_a_renumbered_netlist_come_from_gates_and_channels():
@@ -95,6 +99,7 @@ def test_roles_of_a_renumbered_netlist_come_from_gates_and_channels():
     assert names["pass"] == ["X5"] and names["restoring"] == ["X6"] and names["gdi_pfet"] == ["X4"]
     assert names["tg_nfet"] == ["X10", "X12"] and names["tg_pfet"] == ["X9", "X11"]
     assert names["sum_pfet"] == ["X13", "X14"]
+    assert names["b_driver_pfet"] == ["X16"] and names["b_driver_nfet"] == ["X17"]
     assert describe(drawn_point(cell, "case").resized({"sum_pfet_width": 0.64}),
                     Drawing(cell, NETLIST, drawn_point(cell, "case"))) == "MPS 2 x 0.64/0.18"
 
@@ -102,6 +107,7 @@ def test_roles_of_a_renumbered_netlist_come_from_gates_and_channels():
 @pytest.mark.parametrize("case, expected", [
     ("extra_device.spice", r"XMNX \(nfet, gate B, between xn and VGND, body VNB\) fits no role"),
     ("missing_device.spice", r"has no MN2 \(nfet, gate an, between bn and xn\)"),
+    ("mn1_on_b.spice", r"XMN1 \(nfet, gate A, between xn and B, body VNB\) fits no role"),
 ])
 def test_netlist_that_does_not_fit_the_roles_is_refused(case, expected):
     with pytest.raises(SizingError, match=expected) as error:
@@ -124,7 +130,7 @@ def test_variant_resizes_a_role_and_keeps_the_other_lines():
     print(lines["XMN1"], lines["XMN2"], sep="\n")
     for name in ("XMN1", "XMN2"):
         assert sizes_of(lines[name]) == {"w": 0.5, "l": 0.18}
-    for name in ("XMP1", "XMNG", "XMPS"):
+    for name in ("XMP1", "XMNG", "XMPS", "XMPD", "XMND"):
         assert lines[name] in NETLIST.read_text()
     assert "XMPK gc VPWR VPWR VPB" in text[text.index(".subckt sr16_ha_1_restoring_off"):]
     carry = text[text.index(".subckt sr16_ha_1_cout_restorer"):text.index(".ends sr16_ha_1_cout_restorer")]
@@ -147,8 +153,14 @@ def test_points_sweep_each_group_around_the_drawn_point():
     points, groups = points_of(read_study(STUDY).groups, drawing.point)
     print(len(points), [describe(point, drawing) for point in points])
     assert points[0] == drawing.point and len(set(points)) == len(points)
-    assert len(points) == 1 + 5 + 5 + 5 + 2 + 1 + 2 + 1 + 2
+    assert len(points) == 1 + 5 + 5 + 5 + 2 + 1 + 2 + 1 + 2 + 2 + 2
     assert describe(points[1], drawing) == "MNG 0.64/0.16"
+
+    # Sweep the B buffer and the B inverter's pfet, which are not pass devices
+    last = [describe(point, drawing) for point in points[-4:]]
+    assert last == ["MPD 0.64/0.18", "MPD 1.26/0.18", "MPB 0.64/0.18", "MPB 0.84/0.18"]
+    assert groups[points[-4]] == ["B driver pfet"] and groups[points[-1]] == ["input B pfet"]
+    assert "b_driver_pfet" not in read_study(STUDY).rule.pass_roles
 
 
 def test_walk_holds_each_arc_and_restore():
@@ -372,9 +384,12 @@ def test_sections_are_written_in_place_and_leave_the_and2_sections(tmp_path):
                 assert old[old.index(start):old.index(end)] == new[new.index(start):new.index(end)]
     assert text.index("<!-- end pass-device study -->") < text.index("<!-- begin sr16_ha_1 pass-device study -->")
     assert "The point at the drawn sizes is chosen because its energy an output transition" in text
+    assert "MNB 0.84/0.16, MPD 1/0.18, MND 0.84/0.16, MPG 0.64/0.18" in text
+    assert "MPD and MND invert bn into bb, and MN1 and MP1 pass bb to xn, so B drives gates only." in text
     assert "| TG nfets 0.5/0.16 | no: " not in text and "on commit 0000000" in text and "130 ngspice runs" in text
     print(budget[budget.index(BUDGET_BEGIN):])
     assert budget.rstrip().endswith(BUDGET_END)
+    assert "from bb while A is high and from bn while A is low" in budget
     row = "| gc, degraded high, MPK off | ss_n40C_1v60 | 0.800 | 10.0 | 0.780 | 0.700 | 10.0 | 0.720 | 0.100 | 0.060 |"
     assert row in budget
 

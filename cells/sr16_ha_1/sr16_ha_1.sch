@@ -78,16 +78,16 @@ N 920 -60 940 -60 {lab=VNB}
 C {devices/lab_pin.sym} 940 -60 2 0 {name=l36 lab=VNB}
 N 1120 -270 1120 -250 {lab=xn}
 C {devices/lab_pin.sym} 1120 -250 2 0 {name=l37 lab=xn}
-N 1120 -330 1120 -350 {lab=B}
-C {devices/lab_pin.sym} 1120 -350 2 0 {name=l38 lab=B}
+N 1120 -330 1120 -350 {lab=bb}
+C {devices/lab_pin.sym} 1120 -350 2 0 {name=l38 lab=bb}
 N 1080 -300 1060 -300 {lab=an}
 C {devices/lab_pin.sym} 1060 -300 0 0 {name=l39 lab=an}
 N 1120 -300 1140 -300 {lab=VPB}
 C {devices/lab_pin.sym} 1140 -300 2 0 {name=l40 lab=VPB}
 N 1120 -90 1120 -110 {lab=xn}
 C {devices/lab_pin.sym} 1120 -110 2 0 {name=l41 lab=xn}
-N 1120 -30 1120 -10 {lab=B}
-C {devices/lab_pin.sym} 1120 -10 2 0 {name=l42 lab=B}
+N 1120 -30 1120 -10 {lab=bb}
+C {devices/lab_pin.sym} 1120 -10 2 0 {name=l42 lab=bb}
 N 1080 -60 1060 -60 {lab=A}
 C {devices/lab_pin.sym} 1060 -60 0 0 {name=l43 lab=A}
 N 1120 -60 1140 -60 {lab=VNB}
@@ -124,6 +124,22 @@ N 1480 -60 1460 -60 {lab=xn}
 C {devices/lab_pin.sym} 1460 -60 0 0 {name=l59 lab=xn}
 N 1520 -60 1540 -60 {lab=VNB}
 C {devices/lab_pin.sym} 1540 -60 2 0 {name=l60 lab=VNB}
+N 1720 -270 1720 -250 {lab=bb}
+C {devices/lab_pin.sym} 1720 -250 2 0 {name=l61 lab=bb}
+N 1720 -330 1720 -350 {lab=VPWR}
+C {devices/lab_pin.sym} 1720 -350 2 0 {name=l62 lab=VPWR}
+N 1680 -300 1660 -300 {lab=bn}
+C {devices/lab_pin.sym} 1660 -300 0 0 {name=l63 lab=bn}
+N 1720 -300 1740 -300 {lab=VPB}
+C {devices/lab_pin.sym} 1740 -300 2 0 {name=l64 lab=VPB}
+N 1720 -90 1720 -110 {lab=bb}
+C {devices/lab_pin.sym} 1720 -110 2 0 {name=l65 lab=bb}
+N 1720 -30 1720 -10 {lab=VGND}
+C {devices/lab_pin.sym} 1720 -10 2 0 {name=l66 lab=VGND}
+N 1680 -60 1660 -60 {lab=bn}
+C {devices/lab_pin.sym} 1660 -60 0 0 {name=l67 lab=bn}
+N 1720 -60 1740 -60 {lab=VNB}
+C {devices/lab_pin.sym} 1740 -60 2 0 {name=l68 lab=VNB}
 C {devices/ipin.sym} -100 -200 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -100 -160 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -100 100 0 0 {name=p3 lab=VGND}
@@ -161,7 +177,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPB
-W=0.64
+W=1
 L=0.18
 nf=1
 mult=1
@@ -329,6 +345,34 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -60 0 0 {name=MNS
+W=0.84
+L=0.16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=MPD
+W=1
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -60 0 0 {name=MND
 W=0.84
 L=0.16
 nf=1

@@ -53,13 +53,15 @@ SHAPES = {
     "MNA": ("input_a_nfet", "nfet", "a", {"an", "vgnd"}),
     "MPB": ("input_b_pfet", "pfet", "b", {"bn", "vpwr"}),
     "MNB": ("input_b_nfet", "nfet", "b", {"bn", "vgnd"}),
+    "MPD": ("b_driver_pfet", "pfet", "bn", {"bb", "vpwr"}),
+    "MND": ("b_driver_nfet", "nfet", "bn", {"bb", "vgnd"}),
     "MPG": ("gdi_pfet", "pfet", "a", {"gc", "vpwr"}),
     "MNG": ("pass", "nfet", "a", {"bn", "gc"}),
     "MPK": ("restoring", "pfet", "b", {"gc", "vpwr"}),
     "MPC": ("carry_pfet", "pfet", "gc", {"cout", "vpwr"}),
     "MNC": ("carry_nfet", "nfet", "gc", {"cout", "vgnd"}),
-    "MN1": ("tg_nfet", "nfet", "a", {"xn", "b"}),
-    "MP1": ("tg_pfet", "pfet", "an", {"xn", "b"}),
+    "MN1": ("tg_nfet", "nfet", "a", {"xn", "bb"}),
+    "MP1": ("tg_pfet", "pfet", "an", {"xn", "bb"}),
     "MN2": ("tg_nfet", "nfet", "an", {"xn", "bn"}),
     "MP2": ("tg_pfet", "pfet", "a", {"xn", "bn"}),
     "MPS": ("sum_pfet", "pfet", "xn", {"sum", "vpwr"}),
@@ -73,6 +75,8 @@ ROLE_NAMES = {
     "input_a_nfet": "MNA",
     "input_b_pfet": "MPB",
     "input_b_nfet": "MNB",
+    "b_driver_pfet": "MPD",
+    "b_driver_nfet": "MND",
     "gdi_pfet": "MPG",
     "pass": "MNG",
     "restoring": "MPK",
@@ -1230,9 +1234,9 @@ def record(run, figures):
 def main(argv=None):
     from soundrows.sizing.ha_report import budget_section, check_documents, study_section, write_documents
 
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Sweep the pass devices, restorers and restoring "
-                                     "pfet of sr16_ha_1 for the levels of gc and xn, swing, delay, energy and "
-                                     "mismatch spread.")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Sweep the pass devices, restorers, restoring "
+                                     "pfet and B buffer of sr16_ha_1 for the levels of gc and xn, swing, delay, "
+                                     "energy and mismatch spread.")
     parser.add_argument("--root", default=".", help="project root (default: .)")
     parser.add_argument("--study", default="benches/ha_study.toml")
     parser.add_argument("--netlist", help="netlist of the cell (default: the study's, the extracted one)")

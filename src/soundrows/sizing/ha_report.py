@@ -327,7 +327,8 @@ def drawing_sentence(run):
     drawing = run["drawing"]
     parts = [f"{ROLE_NAMES[role]} {sizes_text(drawing.cell, role, drawing.point)}" for role in ROLES]
     text = (f"The drawn cell, read from `{run['netlist']}`, has {listed(parts)} (um, width per finger over "
-            "length). The TG nfets are MN1 and MN2, and the TG pfets MP1 and MP2, each pair sized together.")
+            "length). The TG nfets are MN1 and MN2, and the TG pfets MP1 and MP2, each pair sized together. MPD and "
+            "MND invert bn into bb, and MN1 and MP1 pass bb to xn, so B drives gates only.")
     schematic = all(not any(key in device.sizes.lower() for key in ("ad=", "as="))
                     for devices in drawing.cell.roles.values() for device in devices)
     if schematic:
@@ -459,9 +460,10 @@ def budget_section(run):
         "where MNG passes the high of bn one threshold short of VPWR. MPK, gated by B, is on at AB = 10 and off at "
         "AB = 11, the only state in which gc is pulled low. Its degraded level is gc "
         f"{study.vector_time * 1e9:g} ns after the step from AB = 11 to 10 with the gate of MPK tied to VPWR, the "
-        "level that MNG alone gives. xn is driven through a transmission gate in every state, so it is degraded on "
-        "neither side, and its budget is its high and low levels in the walk against the switching point of MPS "
-        "and MNS into SUM.",
+        "level that MNG alone gives. xn is driven through a transmission gate in every state, from bb while A is "
+        "high and from bn while A is low. MPD and MND invert bn into bb, so both are full-rail nodes inside the "
+        "cell and xn is degraded on neither side. Its budget is its high and low levels in the walk against the "
+        "switching point of MPS and MNS into SUM.",
         "",
         f"Each figure is over {study.samples} mismatch samples. The first table gives the worst level of each node "
         "in each input state over the walk of the swing bench. In the second, a level is the lowest high or the "

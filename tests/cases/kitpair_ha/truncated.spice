@@ -3,7 +3,7 @@
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B COUT:O SUM:O
 XMPA an A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.18 W=0.42 nf=1 m=1
 XMNA an A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMPB bn B VPWR VPB sky130_fd_pr__pfet_01v8 L=0.18 W=0.64 nf=1 m=1
+XMPB bn B VPWR VPB sky130_fd_pr__pfet_01v8 L=0.18 W=1 nf=1 m=1
 XMNB bn B VGND VNB sky130_fd_pr__nfet_01v8 L=0.16 W=0.84 nf=1 m=1
 XMPG gc A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.18 W=0.64 nf=1 m=1
 XMNG gc A bn VNB sky130_fd_pr__nfet_01v8 L=0.16 W=0.84 nf=1 m=1

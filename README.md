@@ -11,7 +11,7 @@ sound-rows is sr16, a standard-cell library for SKY130 on a 16-track row (5.44 u
 | sr16_tie_1 | HI = 1, LO = 0 | 3 |
 | sr16_inv_2 | Y = !A | 3 |
 | sr16_and2_1 | X = A & B, modified GDI in the full-swing form, its restoring pfet gated by B | 6 |
-| sr16_ha_1 | SUM = A ^ B, COUT = A & B, the carry of sr16_and2_1 and a transmission-gate XNOR | 12 |
+| sr16_ha_1 | SUM = A ^ B, COUT = A & B, the carry of sr16_and2_1 and a transmission-gate XNOR fed from its own inverters | 13 |
 
 The other arithmetic cells are not drawn yet. `signoff/pending` lists each of them. [doc/circuits.md](doc/circuits.md) gives the circuit of every cell and the level budget of each GDI node, and [doc/and2_1.md](doc/and2_1.md) and [doc/ha_1.md](doc/ha_1.md) set sr16_and2_1 and sr16_ha_1 beside their kit counterparts.
 

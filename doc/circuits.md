@@ -92,20 +92,23 @@ With the restoring pfet on, the restore time runs from the 50% point of B at the
 | device | function | W/L (um) |
 |---|---|---|
 | MPA, MNA | input inverter, an = !A | 0.42/0.18, 0.42/0.15 |
-| MPB, MNB | input inverter, bn = !B | 0.64/0.18, 0.84/0.16 |
+| MPB, MNB | input inverter, bn = !B | 1.0/0.18, 0.84/0.16 |
 | MPG | GDI pfet of the carry, G = A, P = VPWR | 0.64/0.18 |
 | MNG | GDI pass nfet of the carry, G = A, N = bn | 0.84/0.16 |
 | MPK | restoring pfet of the carry, gate B, VPWR to gc | 0.64/0.18 |
 | MPC, MNC | carry restorer, gc to COUT | 1.0/0.18, 0.84/0.16 |
-| MN1, MP1 | transmission gate, B to xn while A is high | 0.64/0.16, 0.64/0.18 |
+| MPD, MND | B driver, bb = !bn | 1.0/0.18, 0.84/0.16 |
+| MN1, MP1 | transmission gate, bb to xn while A is high | 0.64/0.16, 0.64/0.18 |
 | MN2, MP2 | transmission gate, bn to xn while A is low | 0.64/0.16, 0.64/0.18 |
 | MPS, MNS | sum restorer, xn to SUM | 1.0/0.18, 0.84/0.16 |
 
-The carry is the GDI AND of sr16_and2_1 in its full-swing form, so gc = !(A & B) is at a full rail in every state and COUT = A & B. It has the same devices and sizes except the inverter's pfet on B, which is 0.64 um wide here because it also drives the sum's bn through the second transmission gate.
+The carry is the GDI AND of sr16_and2_1 in its full-swing form, so gc = !(A & B) is at a full rail in every state and COUT = A & B. It has the same devices and sizes except the inverter's pfet on B, which is 1.0 um wide here because bn also feeds the second transmission gate and the B driver.
 
-The sum is a GDI XOR with complementary pass devices. The node xn is A ? B : !B, which is !(A ^ B), and an inverter gives SUM. Each GDI pass device is doubled by its complement, so MN1 with MP1 and MN2 with MP2 are transmission gates, and xn reaches both rails in every state. The plain GDI XOR (G = A, P = B, N = !B) passes B through a pfet and !B through an nfet, so its node is degraded on both sides, which rule 1 forbids. A probe on schematic netlists, made before the cell was drawn and not among the project's own runs, found its nfet-passed high (0.84 V) below its pfet-passed low (0.87 V) at ss -40 C, so no restorer separates them. An XOR of nfets alone, or of pfets alone, is degraded on one side but needs a keeper on its node, and in the same probe the pfet form left its low at 0.86 to 0.90 V at ss -40 C. The transmission gates cost the inverter on A and two devices more than the plain form (15 devices in all, against 14 in sky130_fd_sc_hd__ha_1), and they kept the largest margin at every corner of that probe. The level budget below, from the project's own study, gives the figures of the cell as drawn.
+The sum is a GDI XOR with complementary pass devices. The node xn is A ? B : !B, which is !(A ^ B), and an inverter gives SUM. The transmission gates take B and !B from the cell's own inverters (bb and bn), never from the B pin. Each GDI pass device is doubled by its complement, so MN1 with MP1 and MN2 with MP2 are transmission gates, and xn reaches both rails in every state. The plain GDI XOR (G = A, P = B, N = !B) passes B through a pfet and !B through an nfet, so its node is degraded on both sides, which rule 1 forbids. A probe on schematic netlists, made before the cell was drawn and not among the project's own runs, found its nfet-passed high (0.84 V) below its pfet-passed low (0.87 V) at ss -40 C, so no restorer separates them. An XOR of nfets alone, or of pfets alone, is degraded on one side but needs a keeper on its node, and in the same probe the pfet form left its low at 0.86 to 0.90 V at ss -40 C. The transmission gates cost the inverter on A and two devices more than the plain form, and they kept the largest margin at every corner of that probe. With the B driver the cell has 17 devices, against 14 in sky130_fd_sc_hd__ha_1. The level budget below, from the project's own study, gives the figures of the cell as drawn.
 
-B drives the diffusion of the first transmission gate, so B's load changes with A. The characteriser takes each pin's capacitance as the largest over its side states. The cell takes 12 sites (30.03 um2). Its layout keeps the carry of sr16_and2_1 on the left, and the two transmission gates share one diffusion in each row, B, A, xn, an and bn in the nfet row and bn, A, xn, an and B in the pfet row. B and bn therefore swap ends between the rows, and three met1 jumpers bring B, bn and A to the gates. Magic writes the jumpers of A and B into their LEF pins, so those pins have met1 shapes beside their li1 pads.
+B drives gates only (MNB, MPB and MPK), as A does. The first transmission gate passes bb, which the B driver MPD and MND makes from bn, so xn and the sum restorer's gate are charged from the cell's own supply whatever drives B, and the A-to-SUM delay in a block is the one in the Liberty. A gate that passed the B pin itself would charge xn through B's driver whenever A switched, and no table of the A arc can hold a delay that depends on another pin's driver. The spec row `ha_1_a_sum_in_use` of `signoff/sr16.toml` holds A to SUM to its table within 5% or 2 ps with B from sr16_and2_1, sr16_inv_2 and sr16_tie_1, and with three ha_1 on one B net (bench `use_ha_1`). The driver puts two inversions between B and the first transmission gate, so B to SUM with A high is the slowest B arc. The sizing study in [sizing.md](sizing.md) sweeps MPD and MPB with the other devices.
+
+The cell takes 13 sites (32.53 um2). Its layout keeps the carry of sr16_and2_1 on the left and the two output inverters beside it. MND and both transmission gates' nfets share one diffusion (VGND, bn, bb, A, xn, an and bn), and the transmission gates' pfets lie low in the well (bn, A, xn, an and bb), with MPD and the pfet of the A inverter under the VPWR rail. bb and bn therefore sit at opposite ends of the two diffusions, and three met1 jumpers carry bn, bb and A. Magic writes the jumper of A into its LEF pin, so pin A has met1 shapes beside its li1 pad.
 
 The sizing study in [sizing.md](sizing.md) keeps both outputs' swing in every sample at every point it sweeps, and its own rule picks the carry's pass nfet at 0.64/0.16 um in place of the drawn 0.84/0.16 um. That point is equal to the drawn one on the rule's energy and spread grids (0.33 fJ less a transition and 0.2 ps less sigma) and wins on gate area alone, by 1.8%. The cell keeps 0.84 um, because the level the pass nfet alone gives gc with MPK off then stays above the restorer's worst switching point in every sample (by 3 mV at ss -40 C), where 0.64 um leaves it below by up to 19 mV. MPK restores gc in either case, so no row of the specification sees the difference.
 
