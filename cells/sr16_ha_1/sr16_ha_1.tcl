@@ -96,8 +96,8 @@ sr16::rect polycont 3.44 2.08 3.61 2.25
 sr16::rect poly 3.925 0.23 4.085 2.50
 sr16::rect poly 3.89 2.20 4.085 2.60
 sr16::rect poly 3.89 2.50 4.07 4.35
-sr16::rect poly 3.845 4.02 4.115 4.35
-sr16::rect polycont 3.895 4.10 4.065 4.27
+sr16::rect poly 3.845 4.02 4.27 4.35
+sr16::rect polycont 4.05 4.10 4.22 4.27
 
 # transmission gate an gate, contacted above its pfet below the A contact
 sr16::rect poly 4.365 0.23 4.525 2.50
@@ -165,8 +165,10 @@ sr16::rect locali 3.665 0.36 3.835 1.00
 sr16::rect locali 4.585 2.68 4.755 3.32
 sr16::rect locali 4.645 4.20 4.815 5.18
 
-# A landing above the transmission gate
-sr16::rect locali 3.895 4.02 4.065 4.92
+# A landing above the transmission gate. It is part of pin A, so it lies between the via
+# footprints of the li1 tracks at x = 3.91 and 4.37: a router via on a track beside it
+# would meet its contact off centre.
+sr16::rect locali 4.05 4.02 4.22 4.92
 
 # an: nfet drain round the A contact to the pfet drain and the transmission gate
 sr16::rect locali 5.61 0.36 5.78 1.77
@@ -203,7 +205,7 @@ sr16::rect viali 1.065 2.75 1.235 2.92
 sr16::rect metal1 1.005 2.72 1.295 2.95
 sr16::rect metal1 1.08 2.72 1.22 4.87
 sr16::rect metal1 1.08 4.64 5.645 4.87
-sr16::rect viali 3.895 4.67 4.065 4.84
+sr16::rect viali 4.05 4.67 4.22 4.84
 sr16::rect metal1 5.415 2.34 5.645 4.87
 sr16::rect viali 5.445 2.40 5.615 2.57
 
