@@ -41,7 +41,7 @@ make test   # the test stages, ending with signoff run signoff/sr16.toml
 
 ## Characterisation
 
-`make characterise` runs `python -m soundrows.char` on the extracted netlists of sr16_tie_1, sr16_inv_2 and sr16_and2_1 and writes `build/lib/sr16__tt_025C_1v80.lib`, `sr16__ss_100C_1v60.lib` and `sr16__ff_n40C_1v95.lib`. The corners are read from `signoff/sr16.limits.toml`, and the table grid and the bench settings from `tech/sr16_char.toml`. The three corners do not bound the cells' timing at every temperature they span. At 1.6 V and -40 C the cells are slower than the ss_100C_1v60 tables on almost every arc, and at 1.95 V and 100 C some arcs are faster than the ff_n40C_1v95 tables, so a block timed at these corners is not signed off for setup at 1.6 V and -40 C or for hold at 1.95 V and 100 C. Tap and fill cells have no Liberty. The run prints each ngspice job as it ends and its wall and CPU time at the end, and keeps every deck and its output under `build/char/CORNER/CELL/`.
+`make characterise` runs `python -m soundrows.char` on the extracted netlists of sr16_tie_1, sr16_inv_2, sr16_and2_1 and sr16_ha_1 and writes `build/lib/sr16__tt_025C_1v80.lib`, `sr16__ss_100C_1v60.lib` and `sr16__ff_n40C_1v95.lib`. The corners are read from `signoff/sr16.limits.toml`, and the table grid and the bench settings from `tech/sr16_char.toml`. The three corners do not bound the cells' timing at every temperature they span. At 1.6 V and -40 C the cells are slower than the ss_100C_1v60 tables on almost every arc, and at 1.95 V and 100 C some arcs are faster than the ff_n40C_1v95 tables, so a block timed at these corners is not signed off for setup at 1.6 V and -40 C or for hold at 1.95 V and 100 C. Tap and fill cells have no Liberty. The run prints each ngspice job as it ends and its wall and CPU time at the end, and keeps every deck and its output under `build/char/CORNER/CELL/`.
 
 The tables follow the kit's conventions: seven input slews by seven loads, delays at 50% of VDD, slews from 20% to 80%, a straight-ramp input, and ns, pF, pJ and nW. An arc whose sense depends on the other inputs gets one timing group for each sense, with a `when` condition. Each table holds the slowest side state that its `when` allows, and every side state is first run at the table's four corners and its centre to find the states to sweep. An input's capacitance is the charge it draws over its swing, the largest over the side states. Internal energy is what the supply gives beyond leakage, less the load's C V^2 on a rising output. The largest time step is the full input ramp over 50, at most 5 ps.
 

@@ -48,12 +48,12 @@ The constraints in `constraint.sdc` treat the block as combinational logic betwe
 
 ## Timing at the corners
 
-`flow/scripts/corners.tcl` runs in OpenSTA with one corner for each Liberty file (`build/lib/sr16__CORNER.lib`), the routed netlist `6_final.v`, the SDC and the SPEF that ORFS extracted at nominal RC. The same SPEF serves all three corners. The report first gives `check_setup` and each port that no timing path reaches (the tie-driven outputs `one` and `zero`), then the worst setup and hold path and every slew, capacitance and fanout violation at each corner, and ends with one line a corner. The last lines of `make block` on the tree of commit 7c6b4c9, the first with sr16_ha_1 in the block, were these.
+`flow/scripts/corners.tcl` runs in OpenSTA with one corner for each Liberty file (`build/lib/sr16__CORNER.lib`), the routed netlist `6_final.v`, the SDC and the SPEF that ORFS extracted at nominal RC. The same SPEF serves all three corners. The report first gives `check_setup` and each port that no timing path reaches (the tie-driven outputs `one` and `zero`), then the worst setup and hold path and every slew, capacitance and fanout violation at each corner, and ends with one line a corner. The last lines of `make block` on the tree of commit 7e458a3 were these.
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| tt_025C_1v80 | 2.671 ns | 2.123 ns |
-| ss_100C_1v60 | 2.550 ns | 2.173 ns |
-| ff_n40C_1v95 | 2.750 ns | 2.087 ns |
+| tt_025C_1v80 | 2.676 ns | 2.146 ns |
+| ss_100C_1v60 | 2.556 ns | 2.206 ns |
+| ff_n40C_1v95 | 2.752 ns | 2.105 ns |
 
 `tests/test_block.py` compares the script's delay of one sr16_inv_2 at each corner with an interpolation of that corner's own Liberty tables, and checks that the script fails when an input is missing or can't be read.
