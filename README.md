@@ -90,4 +90,4 @@ The pass-device study and the comparison also set the first drawing of sr16_and2
 
 ## Sign-off
 
-The project's sign-off is the installed `signoff` command, which the project needs but does not contain. It judges what `make` has built (DRC, LVS, extraction, abutment, LEF, originality, the Verilog and Liberty models against the transistors, the routed block, and the specification's swing rows with their mismatch samples). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and no release is made while that file holds a row. `signoff/sr16.limits.toml` is the specification's locked part and must stay equal to the shared lock (`signoff lock`).
+The project's sign-off is the installed `signoff` command, which the project needs but does not contain. It judges what `make` has built (DRC, LVS, extraction, abutment, LEF, originality, the Verilog and Liberty models against the transistors, the routed block, and the specification's swing rows with their mismatch samples). `signoff/sr16.toml` adds the project's own rows. `and2_1_supply` and `ha_1_supply` bound the supply current of the GDI cells at each judge point of their swing benches. `ha_1_a_sum_in_use` runs the bench `benches/use_ha_1.sp`, in which B of sr16_ha_1 comes from sr16_and2_1, sr16_inv_2 and sr16_tie_1, with one or three ha_1 on a net, and its post script `python -m soundrows.char.inuse` sets each A-to-SUM delay against the shipped table at 50 ps and 5 fF. The table value that the script interpolates agreed with OpenSTA's `report_checks` on the same Liberty within 0.1 ps at tt_025C_1v80 on 7e458a3 (169.3 ps with B high, 120.6 ps with B low). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and no release is made while that file holds a row. `signoff/sr16.limits.toml` is the specification's locked part and must stay equal to the shared lock (`signoff lock`).
