@@ -8,7 +8,7 @@ import pytest
 from soundrows.char.inuse import case_names, main
 
 CASES = Path(__file__).resolve().parent / "cases" / "inuse"
-LOG = (CASES / "run.log").read_text()
+LOG = (CASES / "use_ha_1.out").read_text()
 LIBERTY = (CASES / "sr16_ha_1.lib").read_text()
 
 # Table values of the fixture at 50 ps and 5 fF (ps), by B level and A edge
@@ -183,7 +183,7 @@ def test_bad_liberty(tmp_path, capsys, old, new, cause):
 
 @pytest.mark.parametrize("log, liberty, what", [
     pytest.param("gone.log", "sr16_ha_1.lib", "bench output", id="log_missing"),
-    pytest.param("run.log", "gone.lib", "Liberty", id="liberty_missing"),
+    pytest.param("use_ha_1.out", "gone.lib", "Liberty", id="liberty_missing"),
 ])
 def test_missing_file(capsys, log, liberty, what):
     assert main(["--log", str(CASES / log), "--liberty", str(CASES / liberty)]) == 1
