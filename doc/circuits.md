@@ -106,18 +106,18 @@ The carry is the GDI AND of sr16_and2_1 in its full-swing form, so gc = !(A & B)
 
 The sum is a GDI XOR with complementary pass devices. The node xn is A ? B : !B, which is !(A ^ B), and an inverter gives SUM. The transmission gates take B and !B from the cell's own inverters (bb and bn), never from the B pin. Each GDI pass device is doubled by its complement, so MN1 with MP1 and MN2 with MP2 are transmission gates, and xn reaches both rails in every state. The plain GDI XOR (G = A, P = B, N = !B) passes B through a pfet and !B through an nfet, so its node is degraded on both sides, which rule 1 forbids. A probe on schematic netlists, made before the cell was drawn and not among the project's own runs, found its nfet-passed high (0.84 V) below its pfet-passed low (0.87 V) at ss -40 C, so no restorer separates them. An XOR of nfets alone, or of pfets alone, is degraded on one side but needs a keeper on its node, and in the same probe the pfet form left its low at 0.86 to 0.90 V at ss -40 C. The transmission gates cost the inverter on A and two devices more than the plain form, and they kept the largest margin at every corner of that probe. With the B driver the cell has 17 devices, against 14 in sky130_fd_sc_hd__ha_1. The level budget below, from the project's own study, gives the figures of the cell as drawn.
 
-B drives gates only (MNB, MPB and MPK), as A does. The first transmission gate passes bb, which the B driver MPD and MND makes from bn, so xn and the sum restorer's gate are charged from the cell's own supply whatever drives B, and the A-to-SUM delay in a block is the one in the Liberty. A gate that passed the B pin itself would charge xn through B's driver whenever A switched, and no table of the A arc can hold a delay that depends on another pin's driver. The spec row `ha_1_a_sum_in_use` of `signoff/sr16.toml` holds A to SUM to its table within 5% or 2 ps with B from sr16_and2_1, sr16_inv_2 and sr16_tie_1, and with three ha_1 on one B net (bench `use_ha_1`). The driver puts two inversions between B and the first transmission gate, so B to SUM with A high is the slowest B arc. The sizing study in [sizing.md](sizing.md) sweeps MPD and MPB with the other devices.
+B drives gates only (MNB, MPB and MPK), as A does. The first transmission gate passes bb, which the B driver MPD and MND makes from bn, so xn and the sum restorer's gate are charged from the cell's own supply whatever drives B, and the A-to-SUM delay in a block is the one in the Liberty. A gate that passed the B pin itself would charge xn through B's driver whenever A switched, and no table of the A arc can hold a delay that depends on another pin's driver. The spec row `ha_1_a_sum_in_use` of `signoff/sr16.toml` holds A to SUM to its table within 5% or 2 ps with B from sr16_and2_1, sr16_inv_2 and sr16_tie_1, and with three ha_1 on one B net (bench `use_ha_1`). In CI on c2d8443 its worst case used 0.113 of that bar, at ff_n40C_1v95. The driver puts two inversions between B and the first transmission gate, so B to SUM with A high is the slowest B arc.
 
 The cell takes 13 sites (32.53 um2). Its layout keeps the carry of sr16_and2_1 on the left and the two output inverters beside it. MND and both transmission gates' nfets share one diffusion (VGND, bn, bb, A, xn, an and bn), and the transmission gates' pfets lie low in the well (bn, A, xn, an and bb), with MPD and the pfet of the A inverter under the VPWR rail. bb and bn therefore sit at opposite ends of the two diffusions, and three met1 jumpers carry bn, bb and A. Magic writes the jumper of A into its LEF pin, so pin A has met1 shapes beside its li1 pad.
 
-The sizing study in [sizing.md](sizing.md) keeps both outputs' swing in every sample at every point it sweeps, and its own rule picks the carry's pass nfet at 0.64/0.16 um in place of the drawn 0.84/0.16 um. That point is equal to the drawn one on the rule's energy and spread grids (0.33 fJ less a transition and 0.2 ps less sigma) and wins on gate area alone, by 1.8%. The cell keeps 0.84 um, because the level the pass nfet alone gives gc with MPK off then stays above the restorer's worst switching point in every sample (by 3 mV at ss -40 C), where 0.64 um leaves it below by up to 19 mV. MPK restores gc in either case, so no row of the specification sees the difference.
+The sizing study in [sizing.md](sizing.md) keeps both outputs' swing in every sample at every point it sweeps. Its own rule picks MPD at 0.64/0.18 um in place of the drawn 1.0/0.18 um, for 0.66 fJ (1.3%) less an output transition. The rule weighs SUM's delays only at the steps of the walk where the other input is low, and there MND, not MPD, drives xn. MPD charges xn only where A and B are both high, and the study's own restore times show it. With MPD at 0.64 um the slowest step of xn, B rise from 10 to 11, takes 451 ps at tt (worst sample), 639 ps at ss 100 C and 802 ps at ss -40 C, against 354, 507 and 591 ps as drawn. The datasheet's A rise to SUM with B high takes that path too, so the cell keeps 1.0 um. MPB at 0.64 or 0.84 um makes SUM's B fall more than 5% slower, and the rule refuses both. The drawn MNG 0.84/0.16 um keeps the level that the pass nfet alone gives gc with MPK off above the restorer's worst switching point (by 0.15 mV at ss -40 C, pairing the lowest level with the highest switching point), where 0.64/0.16 um leaves it 26 mV below. MPK restores gc in either case, so no row of the specification sees the difference.
 
 <!-- begin sr16_ha_1 level budget -->
 <!-- Generated by python -m soundrows.sizing.ha (make studies); do not edit between these marks -->
 
-The level budget of gc and xn in sr16_ha_1 below comes from its pass-device study in [sizing.md](sizing.md). This section was written by `python -m soundrows.sizing.ha` on commit 634296a, in 1832 s of wall time and 14562 CPU-s on 8 ngspice processes at once, 1536 ngspice runs in all.
+The level budget of gc and xn in sr16_ha_1 below comes from its pass-device study in [sizing.md](sizing.md). This section was written by `python -m soundrows.sizing.ha --jobs 7` on commit 7e458a3, in 6243 s of wall time and 42130 CPU-s on 7 ngspice processes at once, 1792 ngspice runs in all.
 
-gc is the GDI node of the carry, restored by MPC and MNC into COUT. It is degraded only high, at AB = 10, where MNG passes the high of bn one threshold short of VPWR. MPK, gated by B, is on at AB = 10 and off at AB = 11, the only state in which gc is pulled low. Its degraded level is gc 2 ns after the step from AB = 11 to 10 with the gate of MPK tied to VPWR, the level that MNG alone gives. xn is driven through a transmission gate in every state, so it is degraded on neither side, and its budget is its high and low levels in the walk against the switching point of MPS and MNS into SUM.
+gc is the GDI node of the carry, restored by MPC and MNC into COUT. It is degraded only high, at AB = 10, where MNG passes the high of bn one threshold short of VPWR. MPK, gated by B, is on at AB = 10 and off at AB = 11, the only state in which gc is pulled low. Its degraded level is gc 2 ns after the step from AB = 11 to 10 with the gate of MPK tied to VPWR, the level that MNG alone gives. xn is driven through a transmission gate in every state, from bb while A is high and from bn while A is low. MPD and MND invert bn into bb, so both are full-rail nodes inside the cell and xn is degraded on neither side. Its budget is its high and low levels in the walk against the switching point of MPS and MNS into SUM.
 
 Each figure is over 100 mismatch samples. The first table gives the worst level of each node in each input state over the walk of the swing bench. In the second, a level is the lowest high or the highest low of each sample over the walk, and the margin is the level less the switching point on the high side and the switching point less the level on the low side. The worst margin pairs the worst level with the worst switching point, and mean over sigma divides the mean margin by the root sum of squares of the two sigmas, because the two are drawn in separate copies. The restore time runs from the 50% point of the input to the node at 90% of VDD when it rises or 10% when it falls.
 
@@ -134,9 +134,9 @@ Each figure is over 100 mismatch samples. The first table gives the worst level 
 
 | node, side | condition | level, mean (V) | sigma (mV) | worst (V) | switching point, mean (V) | sigma (mV) | worst (V) | margin, mean (V) | worst (V) | mean over sigma |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gc, degraded high, MPK off | tt_025C_1v80 | 1.073 | 24.2 | 1.008 | 0.809 | 17.0 | 0.850 | 0.263 | 0.159 | 8.9 |
-| gc, degraded high, MPK off | ss_100C_1v60 | 0.862 | 19.9 | 0.815 | 0.759 | 16.9 | 0.800 | 0.103 | 0.015 | 3.9 |
-| gc, degraded high, MPK off | ss_n40C_1v60 | 0.792 | 17.0 | 0.742 | 0.701 | 15.6 | 0.740 | 0.091 | 0.003 | 4.0 |
+| gc, degraded high, MPK off | tt_025C_1v80 | 1.075 | 25.1 | 0.989 | 0.809 | 17.0 | 0.850 | 0.266 | 0.139 | 8.8 |
+| gc, degraded high, MPK off | ss_100C_1v60 | 0.863 | 21.3 | 0.809 | 0.759 | 16.9 | 0.800 | 0.104 | 0.009 | 3.8 |
+| gc, degraded high, MPK off | ss_n40C_1v60 | 0.792 | 17.5 | 0.740 | 0.701 | 15.6 | 0.740 | 0.092 | 0.000 | 3.9 |
 | gc, low | tt_025C_1v80 | 0.000 | 0.0 | 0.000 | 0.809 | 17.0 | 0.772 | 0.809 | 0.772 | 47.6 |
 | gc, low | ss_100C_1v60 | 0.000 | 0.0 | 0.000 | 0.759 | 16.9 | 0.722 | 0.759 | 0.722 | 45.0 |
 | gc, low | ss_n40C_1v60 | 0.000 | 0.0 | 0.000 | 0.701 | 15.6 | 0.665 | 0.701 | 0.665 | 45.0 |
@@ -149,11 +149,11 @@ Each figure is over 100 mismatch samples. The first table gives the worst level 
 
 | condition | gc at B fall, 11 to 10, median (ps) | worst (ps) | not restored | slowest step of xn | median (ps) | worst (ps) | not restored |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 187 | 196 | 0 of 100 | B fall, 01 to 00 | 385 | 403 | 0 of 100 |
-| ss_100C_1v60 | 250 | 261 | 0 of 100 | B fall, 01 to 00 | 536 | 562 | 0 of 100 |
-| ss_n40C_1v60 | 324 | 351 | 0 of 100 | B fall, 01 to 00 | 684 | 744 | 0 of 100 |
+| tt_025C_1v80 | 183 | 191 | 0 of 100 | B rise, 10 to 11 | 343 | 354 | 0 of 100 |
+| ss_100C_1v60 | 235 | 254 | 0 of 100 | B rise, 10 to 11 | 488 | 507 | 0 of 100 |
+| ss_n40C_1v60 | 305 | 328 | 0 of 100 | B fall, 01 to 00 | 559 | 591 | 0 of 100 |
 
-#### At the study's chosen point (MNG 0.64/0.16)
+#### At the study's chosen point (MPD 0.64/0.18)
 
 | node | condition | AB = 00 (V) | AB = 01 (V) | AB = 10 (V) | AB = 11 (V) |
 |---|---|---|---|---|---|
@@ -166,9 +166,9 @@ Each figure is over 100 mismatch samples. The first table gives the worst level 
 
 | node, side | condition | level, mean (V) | sigma (mV) | worst (V) | switching point, mean (V) | sigma (mV) | worst (V) | margin, mean (V) | worst (V) | mean over sigma |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gc, degraded high, MPK off | tt_025C_1v80 | 1.062 | 33.1 | 0.972 | 0.809 | 17.0 | 0.850 | 0.253 | 0.122 | 6.8 |
-| gc, degraded high, MPK off | ss_100C_1v60 | 0.850 | 24.7 | 0.785 | 0.759 | 16.9 | 0.800 | 0.091 | -0.015 | 3.0 |
-| gc, degraded high, MPK off | ss_n40C_1v60 | 0.786 | 22.6 | 0.721 | 0.701 | 15.6 | 0.740 | 0.085 | -0.019 | 3.1 |
+| gc, degraded high, MPK off | tt_025C_1v80 | 1.075 | 25.0 | 0.989 | 0.809 | 17.0 | 0.850 | 0.266 | 0.139 | 8.8 |
+| gc, degraded high, MPK off | ss_100C_1v60 | 0.863 | 21.4 | 0.809 | 0.759 | 16.9 | 0.800 | 0.104 | 0.009 | 3.8 |
+| gc, degraded high, MPK off | ss_n40C_1v60 | 0.792 | 17.5 | 0.740 | 0.701 | 15.6 | 0.740 | 0.092 | 0.000 | 3.9 |
 | gc, low | tt_025C_1v80 | 0.000 | 0.0 | 0.000 | 0.809 | 17.0 | 0.772 | 0.809 | 0.772 | 47.6 |
 | gc, low | ss_100C_1v60 | 0.000 | 0.0 | 0.000 | 0.759 | 16.9 | 0.722 | 0.759 | 0.722 | 45.0 |
 | gc, low | ss_n40C_1v60 | 0.000 | 0.0 | 0.000 | 0.701 | 15.6 | 0.665 | 0.701 | 0.665 | 45.0 |
@@ -181,7 +181,7 @@ Each figure is over 100 mismatch samples. The first table gives the worst level 
 
 | condition | gc at B fall, 11 to 10, median (ps) | worst (ps) | not restored | slowest step of xn | median (ps) | worst (ps) | not restored |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 182 | 191 | 0 of 100 | B fall, 01 to 00 | 382 | 400 | 0 of 100 |
-| ss_100C_1v60 | 242 | 254 | 0 of 100 | B fall, 01 to 00 | 532 | 558 | 0 of 100 |
-| ss_n40C_1v60 | 315 | 341 | 0 of 100 | B fall, 01 to 00 | 678 | 738 | 0 of 100 |
+| tt_025C_1v80 | 180 | 189 | 0 of 100 | B rise, 10 to 11 | 433 | 451 | 0 of 100 |
+| ss_100C_1v60 | 233 | 251 | 0 of 100 | B rise, 10 to 11 | 612 | 639 | 0 of 100 |
+| ss_n40C_1v60 | 302 | 325 | 0 of 100 | B rise, 10 to 11 | 745 | 802 | 0 of 100 |
 <!-- end sr16_ha_1 level budget -->
