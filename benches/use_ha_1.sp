@@ -5,7 +5,8 @@
 * three ha_1 on one and2_1 net, and an inv_2 net that also feeds an inv_2 and an and2_1.
 * A rises at 0.5 ns and falls at 2.5 ns on a 50 ps (20-80%) ramp shared by every ha_1,
 * and each SUM and COUT carries 5 fF. The delays run from 50% of A to 50% of SUM, and
-* benches/use_ha_1.py sets them against the shipped table at 50 ps and 5 fF.
+* the post script python -m soundrows.char.inuse sets them against the shipped table
+* at 50 ps and 5 fF.
 
 .param slew=50p ramp={slew/0.6}
 
